@@ -1,0 +1,37 @@
+# gotphase build and checks
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98
+SIM_DIR := build/signoff/gotphase.sim.phases/spec
+
+.PHONY: test unit signoff sim blocks cases clean
+
+test: unit signoff
+
+# Run the unit tests; no collected test is a failure
+unit:
+	@echo "running the unit tests"
+	@python3 -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
+
+# Run sign-off on every configuration
+signoff:
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+# Run the macro at typical and plot its phases
+sim:
+	signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80
+	python3 -m gotphase.plot $$(ls -d $(SIM_DIR)/*/ | head -n 1)phases.txt doc/phases.png
+
+# Run the block benches at every corner
+blocks:
+	@for bench in ring_gain d2s_levels loop; do for corner in $(CORNERS); do \
+	signoff sim signoff/gotphase.toml $$bench --corner $$corner || exit 1; done; done
+
+# Write the synthetic waveforms of the measurement tests
+cases:
+	cd tests/cases && python3 make_cases.py
+
+clean:
+	rm -rf build

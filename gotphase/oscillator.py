@@ -1,0 +1,161 @@
+"""Oscillator runs for the trim search and the drift bench"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TARGET_MHZ = 4.0
+
+# Measure after VBL has settled; enable rises at 0.1 us
+ENABLE_AT = 0.1e-6
+MEASURE_FROM = 1.5e-6
+STOP = 2.2e-6
+RING_PERIODS = 4
+
+# VBL may move at most this much between two windows of a measured point
+SETTLED_V = 2e-3
+
+
+class RunError(Exception):
+    """A simulation failed or gave a figure that can't be trusted."""
+
+
+def inputs():
+    """Header and netlist that sign-off wrote for this corner and sample."""
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as missing:
+        raise RunError(f"{missing.args[0]} is not set; run this through signoff") from None
+    return header, netlist, Path(folder)
+
+
+def stimulus(enable_at):
+    """Supply, reference current, enable and trim pins, as the phases bench drives them."""
+    bits = "\n".join(f"vtrim{bit} trim{bit}r 0 {{vdd*(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))}}\n"
+                     f"rtrim{bit} trim{bit}r trim{bit} 1k" for bit in range(5))
+    return f""".param code=16
+vdd vdd 0 {{vdd}}
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
+ven enable 0 pwl(0 0 {enable_at} 0 {enable_at + 5e-9} {{vdd}})
+ren enable en 1k
+{bits}
+"""
+
+
+def oscillator_deck(header, netlist, control):
+    """gp_oscillator loaded by its four converters, with a control script."""
+    return f"""* gotphase oscillator with converters
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/gotphase.sp
+{stimulus(ENABLE_AT)}
+xosc vdd 0 iref en trim4 trim3 trim2 trim1 trim0 enb vbp vbl o0p o0n o1p o1n o2p o2n o3p o3n gp_oscillator
+xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
+xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
+xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
+xck270 vdd 0 vbp enb o2n o2p ck270 gp_d2s
+cck0 ck0 0 30f
+cck90 ck90 0 30f
+cck180 ck180 0 30f
+cck270 ck270 0 30f
+
+.control
+set num_threads=1
+save v(o0p) v(o0n) v(vbl)
+{control}
+.endc
+.end
+"""
+
+
+def measure_point(label):
+    """Control lines that run one point and echo its frequency and VBL drift."""
+    early = (MEASURE_FROM - 0.3e-6, MEASURE_FROM)
+    late = (STOP - 0.3e-6, STOP)
+    return f"""  reset
+  tran 1n {STOP} 0 1n
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when v(o0p)=v(o0n) rise=1 td={MEASURE_FROM}
+  meas tran tlast when v(o0p)=v(o0n) rise={RING_PERIODS + 1} td={MEASURE_FROM}
+  meas tran vblearly avg v(vbl) from={early[0]} to={early[1]}
+  meas tran vbllate avg v(vbl) from={late[0]} to={late[1]}
+  let fout = 0
+  if tfirst > 0 & tlast > tfirst
+    let fout = {RING_PERIODS / 2} / (tlast - tfirst)
+  end
+  let drift = abs(vbllate - vblearly)
+  echo "point {label} $&code $&fout $&drift $&vbllate"
+"""
+
+
+def search_control():
+    """SAR search for the code nearest the target, then its upper neighbour; leaves the best in code."""
+    return f"""let result = 0
+let bit = 16
+while bit >= 1
+  let code = result + bit
+  alterparam code = $&code
+{measure_point("search")}
+  if fout <= {TARGET_MHZ * 1e6} & fout > 0
+    let result = code
+  end
+  let bit = floor(bit / 2)
+end
+let code = result
+alterparam code = $&code
+{measure_point("below")}
+let below = fout
+let best = result
+if result < 31
+  let code = result + 1
+  alterparam code = $&code
+{measure_point("above")}
+  if abs(fout - {TARGET_MHZ * 1e6}) < abs(below - {TARGET_MHZ * 1e6})
+    let best = code
+  end
+end
+let code = best
+alterparam code = $&code
+echo "best $&best"
+"""
+
+
+def run_ngspice(deck, folder, name):
+    """Run one deck in the folder and return its log; any ngspice error fails."""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    print(f"running {path.name}", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.split("\n") if re.search(r"^\s*(error|fatal)\b|Timestep too small|simulation\(s\) aborted", line, re.I)]
+    if done.returncode != 0 or bad:
+        raise RunError(f"ngspice failed on {path.name}: {(bad or ['exit code %d' % done.returncode])[0].strip()}")
+    return log
+
+
+def points(log):
+    """Every measured point of a log as (label, code, fout in MHz), each checked for a settled VBL."""
+    found = []
+    for label, code, fout, drift, vbl in re.findall(r"(?m)^point (\w+) (\S+) (\S+) (\S+) (\S+)\s*$", log):
+        code, fout, drift = int(round(float(code))), float(fout) / 1e6, float(drift)
+        if fout <= 0:
+            raise RunError(f"{label} point at code {code}: the ring gave no frequency")
+        if drift > SETTLED_V:
+            raise RunError(f"{label} point at code {code}: VBL still moved {drift * 1e3:.2f} mV, so the bias had not settled")
+        print(f"{label} code {code}: fout {fout:.4f} MHz, VBL {float(vbl):.4f} V, drift {drift * 1e3:.2f} mV", file=sys.stderr)
+        found.append((label, code, fout))
+    return found
+
+
+def best_code(log):
+    match = re.search(r"(?m)^best (\S+)\s*$", log)
+    if not match:
+        raise RunError("the search printed no best code")
+    return int(round(float(match[1])))

@@ -1,0 +1,54 @@
+"""Trim search and the macro at the best code"""
+
+import re
+import sys
+from pathlib import Path
+
+from gotphase import oscillator, phases
+
+ROOT = Path(__file__).resolve().parent.parent
+MACRO_STOP = 4.0e-6
+
+
+def macro_deck(header, netlist, code):
+    """The phases bench at one code and a shorter stop, on sign-off's netlist."""
+    deck = (ROOT / "tb/phases.sp").read_text()
+    deck = re.sub(r"(?m)^\.include cells/gp_\w+\.sp\n", "", deck)
+    deck = deck.replace(".include cells/gotphase.sp", f".include {header}\n.include {netlist}\n.include {ROOT}/cells/gotphase.sp")
+    deck, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={code}", deck)
+    deck, stops = re.subn(r"(?m)^tran (\S+) 5\.7u ", rf"tran \g<1> {MACRO_STOP} ", deck)
+    if count != 1 or stops != 1:
+        raise oscillator.RunError("tb/phases.sp no longer has one '.param code' line and one 5.7u tran line")
+    return deck
+
+
+def main():
+    try:
+        header, netlist, folder = oscillator.inputs()
+
+        # Search on the oscillator
+        print("searching the trim code on gp_oscillator", file=sys.stderr)
+        deck = oscillator.oscillator_deck(header, netlist, oscillator.search_control())
+        log = oscillator.run_ngspice(deck, folder, "search")
+        found = oscillator.points(log)
+        code = oscillator.best_code(log)
+        if not any(point[1] == code for point in found):
+            raise oscillator.RunError(f"the best code {code} was never measured")
+
+        # Run the whole macro at that code
+        print(f"running the macro at code {code}", file=sys.stderr)
+        oscillator.run_ngspice(macro_deck(header, netlist, code), folder, "macro")
+        figures = phases.measure(phases.read_table(folder / "phases.txt"), MACRO_STOP)
+    except (oscillator.RunError, phases.MeasurementError) as error:
+        print(f"trim: error: {error}", file=sys.stderr)
+        return 1
+    if not figures["rotation_ok"]:
+        print("trim: error: the macro did not run in rotation at the best code", file=sys.stderr)
+        return 1
+    print(f"code = {code}")
+    print(f"fout_mhz = {figures['fout_mhz']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,106 @@
+loop: replica-bias loop gain by double injection and settling after enable, code 16
+.include cells/gp_ring.sp
+.include cells/gp_replica_bias.sp
+.include cells/gp_d2s.sp
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Tail reference at code 16, 6.0 uA
+xrefbt nbt nbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+itail nbt 0 6.0u
+rbt nbt vbt 10k
+
+* Unit PMOS reference, 1 uA
+xrefbp nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibp nbp 0 1u
+rbp nbp vbp 10k
+
+* Swing current, 5 uA at 27 C falling 0.51e-3/K as from the bias block
+bisw vdd isw i = 5u*(1 - 0.51e-3*(temper - 27))
+
+* Enable, low for the ac runs and falling at 0.1 us in the transient
+venb enb0 0 dc 0 pwl(0 {vdd} 100n {vdd} 105n 0)
+renb enb0 enb 1k
+
+* Replica loop, broken between VREP and VFB
+vinj vfb vrep dc 0 ac 0
+iinj 0 vrep dc 0 ac 0
+xrep vdd 0 vbt vbp isw enb vbl rdy vrep vfb gp_replica_bias
+
+* Ring on VBL, released by the replica
+xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
+
+* Converter loads and wire estimates
+xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
+xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
+xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
+xck270 vdd 0 vbp enb o2n o2p ck270 gp_d2s
+cck0 ck0 0 10f
+cck90 ck90 0 10f
+cck180 ck180 0 10f
+cck270 ck270 0 10f
+co0p o0p 0 5f
+co0n o0n 0 5f
+co1p o1p 0 5f
+co1n o1n 0 5f
+co2p o2p 0 5f
+co2n o2n 0 5f
+co3p o3p 0 5f
+co3n o3n 0 5f
+cvbl vbl 0 10f
+crdy rdy 0 5f
+
+.control
+set num_threads=1
+save vrep vfb vbl rdy isw vinj#branch
+
+* Inject the series voltage
+echo "loop: operating point"
+op
+print v(vbl) v(vrep) v(isw) v(rdy)
+let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vdsat])
+print ota_tail_margin_v
+echo "loop: voltage injection"
+alter @vinj[acmag] = 1
+ac dec 20 1k 1g
+let tv = -v(vrep)/v(vfb)
+
+* Inject the shunt current
+echo "loop: current injection"
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 1k 1g
+let ti = -(1 + i(vinj))/i(vinj)
+
+* Combine the two runs
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+let dc_gain_db = tdb[0]
+print dc_gain_db
+let ugf = -1
+meas ac ugf when tdb=0 fall=1
+if ugf > 0
+  meas ac phase_ugf find tph at=ugf
+  let pm_deg = 180 + phase_ugf
+  let ugf_mhz = ugf/1e6
+  print pm_deg ugf_mhz
+else
+  echo "loop: gain never crosses 0 dB, no phase margin"
+end
+
+* Step the enable and time VBL into a 5 mV band
+echo "loop: enable transient"
+tran 0.5n 3u
+meas tran vbl_final avg v(vbl) from=2.5u to=3u
+let outside = abs(v(vbl) - vbl_final) gt 0.005
+let t_last = vecmax(time*outside)
+if t_last > 102.5n
+  let settle_us = (t_last - 102.5n)/1e-6
+  print settle_us
+else
+  echo "loop: VBL never leaves its band, no settling time"
+end
+.endc
+.end

@@ -1,0 +1,58 @@
+* gotphase whole macro, phases from enable
+.include cells/gp_bias.sp
+.include cells/gp_replica_bias.sp
+.include cells/gp_ring.sp
+.include cells/gp_d2s.sp
+.include cells/gp_latch_ring.sp
+.include cells/gp_buffer.sp
+.include cells/gotphase.sp
+
+.param code=16
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Reference current with its source impedance
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* Enable at 0.2 us with a 5 ns edge
+ven enable 0 pwl(0 0 0.2u 0 0.205u {vdd})
+ren enable en 1k
+
+* Trim code through the driver's resistance
+vtrim4 trim4r 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vtrim3 trim3r 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vtrim2 trim2r 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vtrim1 trim1r 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vtrim0 trim0r 0 {vdd*(code-2*floor(code/2))}
+rtrim4 trim4r trim4 1k
+rtrim3 trim3r trim3 1k
+rtrim2 trim2r trim2 1k
+rtrim1 trim1r trim1 1k
+rtrim0 trim0r trim0 1k
+
+xmacro vdd 0 iref en trim4 trim3 trim2 trim1 trim0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 gotphase
+
+* Rated load on every phase
+cl0 ph0 0 200f
+cl1 ph1 0 200f
+cl2 ph2 0 200f
+cl3 ph3 0 200f
+cl4 ph4 0 200f
+cl5 ph5 0 200f
+cl6 ph6 0 200f
+cl7 ph7 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(en) v(vdd) i(vdd) v(xmacro.vbl)
+tran 0.5n 5.7u 0 0.5n
+let vbl = v(xmacro.vbl)
+wrdata phases.txt v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(en) vbl v(vdd) i(vdd)
+.endc
+.end

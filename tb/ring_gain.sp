@@ -1,0 +1,88 @@
+ring_gain: gp_ring stage gain at the crossing and free-running frequency, code 31
+.include cells/gp_ring.sp
+.include cells/gp_replica_bias.sp
+.include cells/gp_d2s.sp
+
+* Supply
+vdd vdd 0 {vdd}
+
+* Tail reference at code 31, 7.5 uA
+xrefbt nbt nbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+itail nbt 0 7.5u
+rbt nbt vbt 10k
+
+* Unit PMOS reference, 1 uA
+xrefbp nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+ibp nbp 0 1u
+rbp nbp vbp 10k
+
+* Swing current, 5 uA at 27 C falling 0.51e-3/K as from the bias block
+bisw vdd isw i = 5u*(1 - 0.51e-3*(temper - 27))
+
+* Enable, and RDY released at 0.3 us for the transient
+venb enb0 0 0
+renb enb0 enb 1k
+vrdy rdy0 0 dc {vdd} pwl(0 0 300n 0 305n {vdd})
+rrdy rdy0 rdy 1k
+
+* Oscillator core
+xrep vdd 0 vbt vbp isw enb vbl rdyrep vrep vrep gp_replica_bias
+crdy rdyrep 0 5f
+xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
+
+* Converter loads and wire estimates
+xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
+xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
+xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
+xck270 vdd 0 vbp enb o2n o2p ck270 gp_d2s
+cck0 ck0 0 10f
+cck90 ck90 0 10f
+cck180 ck180 0 10f
+cck270 ck270 0 10f
+co0p o0p 0 5f
+co0n o0n 0 5f
+co1p o1p 0 5f
+co1n o1n 0 5f
+co2p o2p 0 5f
+co2n o2n 0 5f
+co3p o3p 0 5f
+co3n o3n 0 5f
+
+* Small-signal probe into O0P
+iprobe 0 o0p dc 0 ac 1n
+
+.control
+set num_threads=1
+save o0p o0n o1p o1n isw vbl
+
+* Take the gain of stage 1 at the balanced point
+echo "ring_gain: operating point and ac gain"
+op
+let vcm = (v(o1p) + v(o1n))/2
+echo "crossing common mode $&vcm V"
+let tail_margin_v = abs(@m.xring.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xring.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+print tail_margin_v
+ac dec 5 1k 100k
+let gain = mag((v(o1p) - v(o1n))/(v(o0p) - v(o0n)))
+let stage_gain = gain[0]
+print stage_gain
+
+* Run free and time ten periods on stage 1
+echo "ring_gain: transient"
+tran 0.25n 2.2u
+let d1 = v(o1p) - v(o1n)
+let t_a = -1
+let t_b = -1
+meas tran t_a when d1=0 rise=6
+meas tran t_b when d1=0 rise=16
+if t_a > 0 and t_b > t_a
+  let fring_mhz = 10/(t_b - t_a)/1e6
+  print fring_mhz
+  meas tran swing_v max v(o1p) from=t_a to=t_b
+  let swing_ratio = swing_v/v(isw)[length(time)-1]
+  print swing_ratio
+else
+  echo "ring_gain: fewer than 16 periods, no frequency"
+end
+.endc
+.end
