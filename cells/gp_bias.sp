@@ -249,7 +249,7 @@ xmiswc ISW VCI NISW VDD sky130_fd_pr__pfet_01v8 w=21.5 l=0.5 ad=6.235 as=6.235 p
 * make the CTAT share from the c1 gate-source voltage over rctat
 xrctat A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=480 $ sets the share, tuned for a flat ISW x RSW
 xmc1 B A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for a steep VGS slope
-xmc2 C B A VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, any size that stays saturated
+xmc2 C B A VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ source follower driving rctat
 xmc3a C C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt leaves room for c2 at 1.62 V
 xmc3b C C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc4 B C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the c3 current biases c1
@@ -261,7 +261,7 @@ xmboff B ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 
 * kick the CTAT cell once after enable
 * D is cleared while disabled and charged by c6 once the cell conducts, so the kick ends and draws no current.
-xmc6 D C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as c3, charges D within nanoseconds
+xmc6 D C VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same unit as c3
 xmdrst D ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum size, static
 xmsb NSU D VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak kick, a strong one overshoots and the cell falls back to zero
 xmsa B ENB NSU VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ enable gate of the kick

@@ -1,14 +1,14 @@
 * gp_ring four-stage ring
 
 .subckt gp_ring VDD VSS VBT VBL RDY O0P O0N O1P O1N O2P O2N O3P O3N
-* Invert RDY for the start clamps
+* Invert RDY for the start clamps, small logic devices
 * O0P and O2P are clamped low until RDY. A clamp on O0P alone leaves a loop
 * through O0N that still oscillates at low gain, while the second clamp keeps
 * stage 3 fully switched so the ring rests.
 xrdyp rdyb RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrdyn rdyb RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Stage 0, driven crossed from stage 3
+* Steer stage 0, fed crossed from stage 3
 xtail0 cs0 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same device as the VBT reference
 xinp0 O0N O3N cs0 cs0 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt for tail headroom at 1.62 V, 11 um2 for matching
 xinn0 O0P O3P cs0 cs0 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -21,7 +21,7 @@ xvbl0n O0N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd
 xcap0n O0N VDD O0N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold0n O0N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held off, loads every output alike
 
-* Stage 1, sized as stage 0
+* Steer stage 1, sized as stage 0
 xtail1 cs1 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinp1 O1N O0P cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn1 O1P O0N cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -34,7 +34,7 @@ xvbl1n O1N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd
 xcap1n O1N VDD O1N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold1n O1N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Stage 2, sized as stage 0
+* Steer stage 2, sized as stage 0
 xtail2 cs2 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinp2 O2N O1P cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn2 O2P O1N cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -47,7 +47,7 @@ xvbl2n O2N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd
 xcap2n O2N VDD O2N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold2n O2N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Stage 3, sized as stage 0
+* Steer stage 3, sized as stage 0
 xtail3 cs3 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinp3 O3N O2P cs3 cs3 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xinn3 O3P O2N cs3 cs3 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58

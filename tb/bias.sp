@@ -73,15 +73,15 @@ save v(en) v(iref) v(isw) i(vsw) i(vdd) i(vtail) @m.xbias.xmc5c.msky130_fd_pr__p
 
 * run the enable transient
 echo "bias: enable transient"
-tran 2n 2.2u
+tran 2n 1.6u
 let vhigh = v(en)[length(time)-1]
 let idd = -i(vdd)
 meas tran idd_off avg idd from=0.1u to=0.19u
 meas tran iref_pin_off_v find v(iref) at=0.19u
-meas tran vref_v avg v(isw) from=2.0u to=2.2u
-meas tran isw_mean avg i(vsw) from=2.0u to=2.2u
-meas tran ictat avg @m.xbias.xmc5c.msky130_fd_pr__pfet_01v8[id] from=2.0u to=2.2u
-meas tran idd_on avg idd from=2.0u to=2.2u
+meas tran vref_v avg v(isw) from=1.4u to=1.6u
+meas tran isw_mean avg i(vsw) from=1.4u to=1.6u
+meas tran ictat avg @m.xbias.xmc5c.msky130_fd_pr__pfet_01v8[id] from=1.4u to=1.6u
+meas tran idd_on avg idd from=1.4u to=1.6u
 meas tran ten when v(en)=0.5*vhigh rise=1
 let isw_error = abs(v(isw) - vref_v) - 0.01*vref_v
 meas tran tsettle when isw_error=0 cross=last
@@ -90,7 +90,7 @@ let idd_off_ua = idd_off * 1e6
 let idd_on_ua = idd_on * 1e6
 let ictat_ua = ictat * 1e6
 let isw_settle_us = (tsettle - ten) * 1e6
-meas tran itail_final avg i(vtail) from=2.0u to=2.2u
+meas tran itail_final avg i(vtail) from=1.4u to=1.6u
 let itail_error = abs(i(vtail) - itail_final) - 0.01*itail_final
 meas tran titail when itail_error=0 cross=last
 let itail_settle_us = (titail - ten) * 1e6

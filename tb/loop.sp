@@ -1,37 +1,45 @@
 loop: replica-bias loop gain by double injection and settling after enable, code 16
+.include cells/gp_bias.sp
 .include cells/gp_ring.sp
 .include cells/gp_replica_bias.sp
 .include cells/gp_d2s.sp
 
-* Supply
+* Feed the supply
 vdd vdd 0 {vdd}
 
-* Tail reference at code 16, 6.0 uA
-xrefbt nbt nbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-itail nbt 0 6.0u
-rbt nbt vbt 10k
+* Feed IREF through its source impedance
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
 
-* Unit PMOS reference, 1 uA
-xrefbp nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp nbp 0 1u
-rbp nbp vbp 10k
+* Set trim code 16
+vtrimhi trimhi 0 {vdd}
+rtrim4 trimhi trim4 1k
+rtrim3 0 trim3 1k
+rtrim2 0 trim2 1k
+rtrim1 0 trim1 1k
+rtrim0 0 trim0 1k
 
-* Swing current, 5 uA at 27 C falling 0.51e-3/K as from the bias block
-bisw vdd isw i = 5u*(1 - 0.51e-3*(temper - 27))
+* Bias the core
+xbias vdd 0 iref en trim4 trim3 trim2 trim1 trim0 enb vbt vbp isw gp_bias
+cvbt vbt 0 20f
+cvbp vbp 0 20f
+cisw isw 0 5f
+cenb enb 0 10f
 
-* Enable, low for the ac runs and falling at 0.1 us in the transient
-venb enb0 0 dc 0 pwl(0 {vdd} 100n {vdd} 105n 0)
-renb enb0 enb 1k
+* Enable, high for the ac runs, rising at 0.1 us in the transient
+ven enable 0 dc {vdd} pwl(0 0 100n 0 105n {vdd})
+ren enable en 1k
 
-* Replica loop, broken between VREP and VFB
+* Break the replica loop between VREP and VFB
 vinj vfb vrep dc 0 ac 0
 iinj 0 vrep dc 0 ac 0
 xrep vdd 0 vbt vbp isw enb vbl rdy vrep vfb gp_replica_bias
 
-* Ring on VBL, released by the replica
+* Hang the ring on VBL and RDY
 xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 
-* Converter loads and wire estimates
+* Load with converters and wires
 xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
 xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
 xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
@@ -53,14 +61,17 @@ crdy rdy 0 5f
 
 .control
 set num_threads=1
-save vrep vfb vbl rdy isw vinj#branch
+save vrep vfb vbl isw vinj#branch
 
-* Inject the series voltage
+* Check the operating point
 echo "loop: operating point"
 op
-print v(vbl) v(vrep) v(isw) v(rdy)
+let swing_error_mv = (v(vrep) - v(isw))*1000
+print swing_error_mv
 let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vdsat])
 print ota_tail_margin_v
+
+* Inject the series voltage
 echo "loop: voltage injection"
 alter @vinj[acmag] = 1
 ac dec 20 1k 1g

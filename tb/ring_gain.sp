@@ -1,36 +1,44 @@
 ring_gain: gp_ring stage gain at the crossing and free-running frequency, code 31
+.include cells/gp_bias.sp
 .include cells/gp_ring.sp
 .include cells/gp_replica_bias.sp
 .include cells/gp_d2s.sp
 
-* Supply
+* Feed the supply
 vdd vdd 0 {vdd}
 
-* Tail reference at code 31, 7.5 uA
-xrefbt nbt nbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-itail nbt 0 7.5u
-rbt nbt vbt 10k
+* Feed IREF through its source impedance
+iref 0 iref dc 10u
+rref iref 0 10meg
+cref iref 0 1p
 
-* Unit PMOS reference, 1 uA
-xrefbp nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp nbp 0 1u
-rbp nbp vbp 10k
+* Set trim code 31
+vtrimhi trimhi 0 {vdd}
+rtrim4 trimhi trim4 1k
+rtrim3 trimhi trim3 1k
+rtrim2 trimhi trim2 1k
+rtrim1 trimhi trim1 1k
+rtrim0 trimhi trim0 1k
 
-* Swing current, 5 uA at 27 C falling 0.51e-3/K as from the bias block
-bisw vdd isw i = 5u*(1 - 0.51e-3*(temper - 27))
+* Bias the core
+xbias vdd 0 iref en trim4 trim3 trim2 trim1 trim0 enb vbt vbp isw gp_bias
+cvbt vbt 0 20f
+cvbp vbp 0 20f
+cisw isw 0 5f
+cenb enb 0 10f
 
-* Enable, and RDY released at 0.3 us for the transient
-venb enb0 0 0
-renb enb0 enb 1k
+* Enable, and release RDY at 0.3 us in the transient
+ven enable 0 {vdd}
+ren enable en 1k
 vrdy rdy0 0 dc {vdd} pwl(0 0 300n 0 305n {vdd})
 rrdy rdy0 rdy 1k
 
-* Oscillator core
+* Build the oscillator core
 xrep vdd 0 vbt vbp isw enb vbl rdyrep vrep vrep gp_replica_bias
 crdy rdyrep 0 5f
 xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 
-* Converter loads and wire estimates
+* Load with converters and wires
 xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
 xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
 xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
@@ -48,12 +56,12 @@ co2n o2n 0 5f
 co3p o3p 0 5f
 co3n o3n 0 5f
 
-* Small-signal probe into O0P
+* Probe O0P with a small current
 iprobe 0 o0p dc 0 ac 1n
 
 .control
 set num_threads=1
-save o0p o0n o1p o1n isw vbl
+save o0p o0n o1p o1n isw
 
 * Take the gain of stage 1 at the balanced point
 echo "ring_gain: operating point and ac gain"
