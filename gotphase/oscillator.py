@@ -67,6 +67,9 @@ cck270 ck270 0 30f
 .control
 set num_threads=1
 save v(o0p) v(o0n) v(vbl)
+
+* Vectors made before the first run live in the constant plot, so they
+* survive every later run
 {control}
 .endc
 .end
@@ -97,6 +100,10 @@ def measure_point(label):
 def search_control():
     """SAR search for the code nearest the target, then its upper neighbour; leaves the best in code."""
     return f"""let result = 0
+let best = 0
+let below = 0
+let fout = 0
+let drift = 0
 let bit = 16
 while bit >= 1
   let code = result + bit
