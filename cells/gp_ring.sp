@@ -14,11 +14,11 @@ xinp0 O0N O3N cs0 cs0 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20
 xinn0 O0P O3P cs0 cs0 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdio0p O0P O0P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps the diode current at VSW below ITAIL over corners, 11 um2
 xvbl0p O0P VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.08 for a large overdrive, narrows the spread of f over corners
-xcap0p O0P VDD O0P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets 8 MHz at code 16, channel inverted over the swing
+xcap0p O0P VDD O0P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ centres the trim range over the corners, channel inverted over the swing
 xhold0p O0P rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ start clamp, sinks the whole tail near VSS
 xdio0n O0N O0N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl0n O0N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap0n O0N VDD O0N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap0n O0N VDD O0N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold0n O0N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ held off, loads every output alike
 
 * Steer stage 1, sized as stage 0
@@ -27,11 +27,11 @@ xinp1 O1N O0P cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20
 xinn1 O1P O0N cs1 cs1 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdio1p O1P O1P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl1p O1P VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap1p O1P VDD O1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap1p O1P VDD O1P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold1p O1P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdio1n O1N O1N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl1n O1N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap1n O1N VDD O1N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap1n O1N VDD O1N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold1n O1N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Steer stage 2, sized as stage 0
@@ -40,11 +40,11 @@ xinp2 O2N O1P cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20
 xinn2 O2P O1N cs2 cs2 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdio2p O2P O2P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl2p O2P VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap2p O2P VDD O2P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap2p O2P VDD O2P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold2p O2P rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdio2n O2N O2N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl2n O2N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap2n O2N VDD O2N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap2n O2N VDD O2N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold2n O2N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Steer stage 3, sized as stage 0
@@ -53,10 +53,10 @@ xinp3 O3N O2P cs3 cs3 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20
 xinn3 O3P O2N cs3 cs3 sky130_fd_pr__pfet_01v8_lvt w=10 l=1.1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdio3p O3P O3P VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl3p O3P VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap3p O3P VDD O3P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap3p O3P VDD O3P VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold3p O3P VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdio3n O3N O3N VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=5.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xvbl3n O3N VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=12.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap3n O3N VDD O3N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.43 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap3n O3N VDD O3N VSS sky130_fd_pr__nfet_01v8 w=4 l=1.75 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xhold3n O3N VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends gp_ring

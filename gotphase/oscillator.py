@@ -11,8 +11,8 @@ TARGET_MHZ = 4.0
 
 # Measure after VBL has settled; enable rises at 0.1 us
 ENABLE_AT = 0.1e-6
-MEASURE_FROM = 1.5e-6
-STOP = 2.2e-6
+MEASURE_FROM = 2.3e-6
+STOP = 3.0e-6
 RING_PERIODS = 4
 
 # VBL may move at most this much between two windows of a measured point

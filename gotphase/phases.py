@@ -16,6 +16,9 @@ SPACING_TOLERANCE_DEG = 2.5
 # VBL counts as settled within this band of its final value
 SETTLE_BAND_V = 5e-3
 
+# The CTAT node of a cell stuck in its zero-current state sits at VSS
+CTAT_STARTED_V = 0.1
+
 # A phase output must reach within this share of each rail in a cycle
 RAIL_SHARE = 0.1
 
@@ -197,9 +200,17 @@ def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
     current = supply_current(table)
     figures["idd_ua"] = float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]) * 1e6)
 
-    settled = settle_time(time, table["vbl"], enabled_at, edges[-MEASURED_CYCLES - 1], periods.mean())
-    if settled is not None:
-        figures["bias_settle_us"] = settled * 1e6
+    # Settle VBL, VREF and the CTAT current, and refuse a CTAT cell that never started
+    final_from = edges[-MEASURED_CYCLES - 1]
+    ctat = table["vctat"]
+    if np.mean(ctat[time >= final_from]) < CTAT_STARTED_V:
+        figures["bias_error"] = f"the CTAT node ends below {CTAT_STARTED_V} V, so the CTAT cell never started"
+        return figures
+    times = [settle_time(time, table[name], enabled_at, final_from, periods.mean()) for name in ("vbl", "vref", "vctat")]
+    if None in times:
+        figures["bias_error"] = "VBL, VREF or the CTAT node never settled within the run"
+    else:
+        figures["bias_settle_us"] = max(times) * 1e6
     return figures
 
 
@@ -239,9 +250,10 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"phases: error: {error}", file=sys.stderr)
         return 1
-    for name in ("startup_us", "bias_settle_us"):
-        if name not in figures:
-            print(f"phases: {name} not printed, because the run never settled", file=sys.stderr)
+    if "startup_us" not in figures:
+        print("phases: startup_us not printed, because no cycle run to the end passed", file=sys.stderr)
+    if "bias_error" in figures:
+        print(f"phases: bias_settle_us not printed, because {figures.pop('bias_error')}", file=sys.stderr)
     print_figures(figures)
     return 0
 

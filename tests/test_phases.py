@@ -64,6 +64,15 @@ def test_reversed_order_fails_rotation():
     assert figures["spacing01_deg"] == pytest.approx(315.0, abs=1e-4)
 
 
+def test_dead_ctat_cell_withholds_bias_settling():
+    figures = measure("ctat_dead.txt")
+    assert "bias_settle_us" not in figures
+    assert "never started" in figures["bias_error"]
+    done = run("ctat_dead.txt")
+    assert "bias_settle_us" not in done.stdout
+    assert "never started" in done.stderr
+
+
 def test_supply_current_sign():
     table = phases.read_table(CASES / "good.txt")
     assert np.all(phases.supply_current(table) > 0)
@@ -105,7 +114,7 @@ def test_short_row_fails(tmp_path):
     lines = (CASES / "good.txt").read_text().split("\n")
     lines[100] = " ".join(lines[100].split()[:-1])
     (tmp_path / "short.txt").write_text("\n".join(lines))
-    with pytest.raises(phases.MeasurementError, match="line 101 has 12 values"):
+    with pytest.raises(phases.MeasurementError, match="line 101 has 14 values"):
         phases.measure(phases.read_table(tmp_path / "short.txt"), 5.7e-6)
 
 

@@ -41,7 +41,7 @@ def write(name, columns, stop=STOP, garble_row=None):
     print(f"wrote {name}: {len(lines) - 1} rows")
 
 
-def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP):
+def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP, ctat=0.3):
     period = 1 / frequency
     start = 1.0e-6
     columns = {}
@@ -53,6 +53,8 @@ def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP):
         columns[f"v(ph{index})"] = points
     columns["v(en)"] = [(0.0, 0.0), (ENABLE_AT - 2.5e-9, 0.0), (ENABLE_AT + 2.5e-9, VDD)]
     columns["v(vbl)"] = [(0.0, 0.0), (ENABLE_AT, 0.0), (0.8e-6, 0.65)]
+    columns["vref"] = [(0.0, 0.0), (ENABLE_AT, 0.0), (0.5e-6, 0.65)]
+    columns["vctat"] = [(0.0, 0.0), (ENABLE_AT, 0.0), (0.4e-6, ctat)]
     columns["v(vdd)"] = [(0.0, VDD)]
     columns["i(vdd)"] = [(0.0, -IDD)]
     return columns
@@ -73,6 +75,7 @@ def main():
     write("missing_edge.txt", macro(hold=(5, 5.0e-6)))
     write("truncated.txt", macro(stop=3.2e-6), stop=3.2e-6)
     write("garbled.txt", macro(), garble_row=300)
+    write("ctat_dead.txt", macro(ctat=0.0))
     return 0
 
 
