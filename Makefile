@@ -2,7 +2,9 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt_027C_1v80 ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98
-SIM_DIR := build/signoff/gotphase.sim.phases/spec
+comma := ,
+space := $(subst ,, )
+SIM_DIR := build/sim
 
 .PHONY: test unit signoff sim blocks cases clean
 
@@ -21,13 +23,13 @@ signoff:
 
 # Run the macro at typical and plot its phases
 sim:
-	signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80
-	python3 -m gotphase.plot $$(ls -d $(SIM_DIR)/*/ | head -n 1)phases.txt doc/phases.png
+	signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80 --samples 0 --out $(SIM_DIR)
+	python3 -m gotphase.plot $(SIM_DIR)/spec/phases/tt_027C_1v80/phases.txt doc/phases.png
 
 # Run the block benches at every corner
 blocks:
-	@for bench in ring_gain d2s_levels loop; do for corner in $(CORNERS); do \
-	signoff sim signoff/gotphase.toml $$bench --corner $$corner || exit 1; done; done
+	@for bench in ring_gain d2s_levels latch_ring loop bias enable_low; do \
+	signoff sim signoff/gotphase.toml $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --out build/blocks/$$bench || exit 1; done
 
 # Write the synthetic waveforms of the measurement tests
 cases:

@@ -19,10 +19,13 @@ Ring and replica
   0.73 V at ss and 0.57 V at ff), and a standard-Vt diode sized for typical
   would carry more than the tail current at ss_125C_1v62. The long VBL device
   also narrows the frequency spread over corners. VBL therefore sits near
-  1.1 V, not near VSW.
-* Each output carries an NMOS gate capacitor (w=4 l=1.43, gate on VDD). The
-  ring runs at 8.00 MHz at code 16 at typical, not at code 14, because the
-  fast corner (ff_n40C_1v98) needs the bottom of the trim range.
+  1.1 V, not near VSW. Note that the ring nodes then do not settle to VSW
+  within a stage delay, so the frequency follows the load conductance and
+  drifts with temperature (see the design review, R1).
+* Each output carries an NMOS gate capacitor (w=4 l=1.75, gate on VDD).
+  Typical trims to code 19, not 14, because the ring's frequency follows
+  ITAIL less than proportionally at the fast end, and ff_n40C_1v98 needs
+  the bottom of the trim range (it trims to code 1).
 * The start state clamps O0P and O2P to VSS until RDY. A clamp on O0P alone
   left a loop through O0N that oscillated at low gain before RDY. Each of the
   other six outputs carries the same device, held off.

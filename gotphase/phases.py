@@ -127,6 +127,11 @@ def cycle_report(time, phases, edges, vdd, cycle):
     if ordered and np.any(np.diff(times) <= 0):
         ordered = False
 
+    # Check that each phase rises in its own eighth of the period
+    slots = start + np.arange(PHASES + 1) * period / PHASES
+    if ordered and np.any(np.abs(times - slots) >= period / (2 * PHASES)):
+        ordered = False
+
     # Check the swing of every phase within the cycle
     window = (time >= start) & (time <= end)
     swing = all(phase[0][window].max() > (1 - RAIL_SHARE) * vdd and phase[0][window].min() < RAIL_SHARE * vdd

@@ -58,6 +58,13 @@ def test_swapped_edges_fail_rotation():
     assert "startup_us" not in figures
 
 
+def test_bunched_phases_fail_rotation():
+    figures = measure("bunched.txt")
+    assert figures["rotation_ok"] == 0
+    assert figures["spacing01_deg"] == pytest.approx(2.0, abs=1e-3)
+    assert "startup_us" not in figures
+
+
 def test_reversed_order_fails_rotation():
     figures = measure("reversed.txt")
     assert figures["rotation_ok"] == 0

@@ -41,13 +41,14 @@ def write(name, columns, stop=STOP, garble_row=None):
     print(f"wrote {name}: {len(lines) - 1} rows")
 
 
-def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP, ctat=0.3):
+def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP, ctat=0.3, slot=None):
     period = 1 / frequency
     start = 1.0e-6
     columns = {}
+    step = slot
     for index in range(8):
         slot = order[index]
-        points = square(period, slot * period / 8, start, stop, (skews or {}).get(index))
+        points = square(period, slot * (step or period / 8), start, stop, (skews or {}).get(index))
         if hold and index == hold[0]:
             points = [(moment, value) for moment, value in points if moment < hold[1]] + [(hold[1], 0.0)]
         columns[f"v(ph{index})"] = points
@@ -76,6 +77,7 @@ def main():
     write("truncated.txt", macro(stop=3.2e-6), stop=3.2e-6)
     write("garbled.txt", macro(), garble_row=300)
     write("ctat_dead.txt", macro(ctat=0.0))
+    write("bunched.txt", macro(slot=2 / 360 * 250e-9))
     return 0
 
 

@@ -25,7 +25,29 @@ EN ---------->
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), simulated by `signoff run signoff/gotphase.toml` with the specification's four corners: tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. Where a row gives a range, it spans the corners. The extracted core and the model are not built yet.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| Output frequency at the best trim code | 4.00 MHz +-1.5% | 3.971 to 4.006 MHz (codes 19, 23, 26 and 1) | trim, every corner | met on the schematic, extraction pending |
+| Each adjacent spacing, code 16 | 45 +-2.5 deg | 44.997 to 45.003 deg | phases, every corner | met on the schematic, extraction pending |
+| Spacing mismatch sigma, code 16 | at most 0.8 deg | 0.778 deg | phases, tt, 30 fixed-seed samples | met |
+| Spacing mismatch sigma, stretch | at most 0.4 deg | 0.778 deg | phases, tt, 30 samples | unmet (stretch) |
+| Start-up from EN to eight ordered phases | at most 4 us | 0.86 to 1.50 us | phases, every corner | met |
+| Frequency change over 1.62 to 1.98 V at a fixed code | at most 4% | 0.04 to 0.13% | drift, tt, ss and ff at 27 C | met |
+| Frequency change over -40 to 125 C at the code chosen at 27 C | at most 6% | 12.5% (tt), 3.9% (ss), 28.1% (ff) | drift, at 1.8 V | **unmet**, open |
+| Supply current, typical, code 16 | at most 110 uA | 83.5 uA | phases, tt | met |
+| Eight outputs in rotation order | 1 | 1 | phases, every corner | met |
+| Replica loop phase margin | at least 60 deg | 68.7 to 92.2 deg | loop, every corner | met |
+| Replica loop settled after enable | at most 2 us | 0.73 to 1.50 us | phases, every corner | met |
+| Model frequency against the transistors | at most 2% | not built | model | open |
+| Period jitter from .noise, stretch | at most 100 ps | not built | model | open (stretch) |
+
+The untrimmed output frequency at code 16 is 3.79 MHz at typical, 3.52 MHz at both slow corners and 5.14 MHz at ff_n40C_1v98. The trim code reaches 44/60 to 75/60 of the code-16 tail current (4.40 to 7.49 uA at typical), and the largest step between adjacent codes is 2.28%. With EN low the macro draws at most 0.074 uA and the IREF pin sits at 14 mV or less.
+
+The project's own rows, which hold the design review's findings, are listed with their figures in doc/design_review.rst. The open items and their reasons are in signoff/pending.
+
+![The eight phases at typical, code 16 (schematic)](doc/phases.png)
 
 ## Using it
 
