@@ -43,7 +43,9 @@ Review of the plan
      - high
      - Total node capacitance sized from block runs. The fast corner needed
        the bottom of the range, so typical now trims near code 19, not 14.
-     - trim bench, row freq_trimmed: met at every corner (see the README).
+     - trim bench, row freq_trimmed: 3.974 MHz at code 19 (tt), 3.971 MHz
+       at code 23 (ss_n40C_1v62), 3.991 MHz at code 26 (ss_125C_1v62) and
+       4.006 MHz at code 1 (ff_n40C_1v98).
    * - DR4
      - RSW alone drifts the frequency 8.7% from -40 to 125 C, and a ring that
        steers only partly stops when hot.
@@ -57,7 +59,9 @@ Review of the plan
        before the ring can grow.
      - high
      - RDY releases the start state once the replica has settled.
-     - phases bench, rows startup and bias_startup at every corner.
+     - phases bench, rows startup and bias_startup: start-up 0.86 to
+       1.50 us and bias settling 0.73 to 1.50 us over the four corners. The
+       ring envelope at ss_125C_1v62 has not been plotted.
    * - DR6
      - The ring's load capacitor in the replica puts the second pole near
        3 MHz, and 4.6 pF would be needed for 60 degrees.
@@ -81,13 +85,15 @@ Review of the plan
      - medium
      - IREF is shunted by ENB, every tail is off, CK is held low.
      - enable_low bench, rows disabled_current and disabled_iref_pin: 9 nA
-       and 8.2 mV at tt.
+       and 8.2 mV at tt, 18 nA and 5.3 mV at ff_n40C_1v98, at most 74 nA and
+       14 mV at any corner. VBL, the ring outputs and CK stay at VSS.
    * - DR9
      - The plan's bench times sum to about an hour of CPU.
      - medium
      - phases saves only its measured nodes, each search is one ngspice
        session, the fault aims at a one-corner row.
-     - The whole sign-off run is timed in doc/notes.rst.
+     - A whole CI run took 42 min and 285 CPU minutes on 8 cores, above
+       the plan's estimate (doc/notes.rst, Run time).
    * - DR10
      - Five bits with every step under 2.5% reach about +-27%, not +-30%.
      - low

@@ -198,3 +198,15 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
 
    The ring pairs alone leave about 0.36 degree, so the stretch row (0.4
    degree) also needs a larger ring pair.
+
+Run time
+--------
+
+A whole CI run (``bash .ci/run`` on a clean clone with an empty HOME, 8
+cores, eight ngspice runs at a time) took 42 min 8 s of real time and 285 CPU
+minutes. The sign-off spec check took 2204 s and the planted fault 273 s. A
+phases run took about 6.6 min with every core busy, a trim run about 8 min and
+a drift run about 6.5 min. This is above the 30-minute aim and about four
+times the plan's estimate of 70 CPU minutes, mostly because the 34 phases
+runs (four corners and 30 mismatch samples) take about 6 CPU minutes each at
+reltol 1e-4 and a 0.5 ns step.
