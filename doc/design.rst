@@ -3,8 +3,9 @@ Design as built
 
 The macro follows the plan in its signal path, ports, frequency law and
 start-up sequence. The first cut on transistors departs from the plan's block
-contents in the ways below. Each change is listed with its reason. The figures
-come from schematic runs named in doc/notes.rst.
+contents in the ways below. Each change is listed with its reason. Every
+figure is from the schematic, from the block runs made while sizing each cell
+(doc/notes.rst) or from the benches of ``signoff run``.
 
 Ring and replica
 ----------------

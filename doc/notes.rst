@@ -2,8 +2,11 @@ Design notes
 ============
 
 These notes keep each design failure met while building the first cut, with
-its cause and fix, and each attempt at a limit that was missed. Figures are
-from the schematic unless a note says otherwise.
+its cause and fix, and each attempt at a limit that was missed. Every figure
+is from the schematic. The figures of the design failures come from block runs
+of the cell at the corner named, made while it was sized and not kept as
+benches, unless the note names a bench. The figures of the attempts name
+their runs.
 
 Design failures
 ---------------
