@@ -2,7 +2,7 @@
 
 * Oscillator
 * Estimated wire loads sit on every net between blocks, equal on rotated twins.
-.subckt gp_oscillator VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBP VBL O0P O0N O1P O1N O2P O2N O3P O3N
+.subckt gp_oscillator VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBP VBL RDY O0P O0N O1P O1N O2P O2N O3P O3N
 xbias VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBT VBP ISW gp_bias
 xreplica VDD VSS VBT VBP ISW ENB VBL RDY VREP VREP gp_replica_bias
 xring VDD VSS VBT VBL RDY O0P O0N O1P O1N O2P O2N O3P O3N gp_ring
@@ -23,7 +23,7 @@ co3n O3N VSS 5f
 
 * Macro
 .subckt gotphase VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7
-xosc VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBP VBL O0P O0N O1P O1N O2P O2N O3P O3N gp_oscillator
+xosc VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBP VBL RDY O0P O0N O1P O1N O2P O2N O3P O3N gp_oscillator
 
 * Converters, one per clock phase
 xck0 VDD VSS VBP ENB O0P O0N CK0 gp_d2s
