@@ -24,6 +24,9 @@ RAIL_SHARE = 0.1
 
 MEASURED_CYCLES = 4
 
+# Stop time of tb/phases.sp
+STOP = 3.2e-6
+
 
 class MeasurementError(Exception):
     """The waveform file can't give a trustworthy figure."""
@@ -88,6 +91,11 @@ def rising_crossings(time, value, level):
     return time[starts] + fraction * (time[starts + 1] - time[starts])
 
 
+def falling_crossings(time, value, level):
+    """Times at which value falls through level."""
+    return rising_crossings(time, -value, -level)
+
+
 def phase_column(table, index):
     for name in (f"v(ph{index})", f"ph{index}"):
         if name in table.columns:
@@ -108,6 +116,37 @@ def worst(values, nominal):
     """The value farthest from nominal; the first one wins a tie."""
     values = np.asarray(values, dtype=float)
     return float(values[np.argmax(np.abs(values - nominal))])
+
+
+def pulses_reach_rails(time, phase, vdd, start, end):
+    """True when every pulse that starts in [start, end) reaches within RAIL_SHARE of its rail before it ends."""
+    trace, rises, falls = phase
+    edges = sorted([(moment, True) for moment in rises] + [(moment, False) for moment in falls])
+    for index, (moment, rising) in enumerate(edges):
+        if not start <= moment < end:
+            continue
+        until = edges[index + 1][0] if index + 1 < len(edges) else time[-1]
+        inside = trace[(time >= moment) & (time <= until)]
+        if len(inside) == 0:
+            return False
+        if rising and inside.max() <= (1 - RAIL_SHARE) * vdd:
+            return False
+        if not rising and inside.min() >= RAIL_SHARE * vdd:
+            return False
+    return True
+
+
+def stray_edges(phases, period):
+    """Number of PH edges that bound a pulse shorter than a quarter period, which no rotation makes."""
+    count = 0
+    for _, rises, falls in phases:
+        edges = np.sort(np.concatenate([rises, falls]))
+        short = np.diff(edges) < period / 4
+        bounding = np.zeros(len(edges), dtype=bool)
+        bounding[:-1] |= short
+        bounding[1:] |= short
+        count += int(np.count_nonzero(bounding))
+    return count
 
 
 def cycle_report(time, phases, edges, vdd, cycle):
@@ -132,10 +171,8 @@ def cycle_report(time, phases, edges, vdd, cycle):
     if ordered and np.any(np.abs(times - slots) >= period / (2 * PHASES)):
         ordered = False
 
-    # Check the swing of every phase within the cycle
-    window = (time >= start) & (time <= end)
-    swing = all(phase[0][window].max() > (1 - RAIL_SHARE) * vdd and phase[0][window].min() < RAIL_SHARE * vdd
-                for phase in phases)
+    # Check the swing of every pulse that starts within the cycle
+    swing = all(pulses_reach_rails(time, phase, vdd, start, end) for phase in phases)
 
     spacing = 360.0 * np.diff(times) / period
     missing = [index for index in range(1, PHASES) if np.isnan(times[index])]
@@ -161,7 +198,8 @@ def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
     for index in range(PHASES):
         trace = phase_column(table, index)
         rises = rising_crossings(time, trace, level)
-        phases.append((trace, rises[rises > enabled_at]))
+        falls = falling_crossings(time, trace, level)
+        phases.append((trace, rises[rises > enabled_at], falls[falls > enabled_at]))
     edges = phases[0][1]
     if len(edges) < MEASURED_CYCLES + 1:
         raise MeasurementError(f"PH0 rises {len(edges)} times after enable, fewer than the {MEASURED_CYCLES + 1} that four cycles need")
@@ -196,6 +234,7 @@ def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
     figures["spacing01_deg"] = float(np.mean(spacings[:, 0]))
     periods = np.array([report[2] for report in last])
     figures["fout_mhz"] = float(1e-6 / np.mean(periods))
+    figures["stray_edges"] = stray_edges(phases, float(np.mean(periods)))
     if startup is not None:
         figures["startup_us"] = startup * 1e6
 
@@ -246,7 +285,7 @@ def print_figures(figures, out=sys.stdout):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gotphase.phases", description="Measure the eight phase outputs.")
     parser.add_argument("--data", default="phases.txt", help="wrdata file, relative to $SIGNOFF_DIR if set")
-    parser.add_argument("--stop", type=float, default=5.7e-6, help="stop time of the transient, in seconds")
+    parser.add_argument("--stop", type=float, default=STOP, help="stop time of the transient, in seconds")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
     print(f"measuring {path}", file=sys.stderr)

@@ -7,18 +7,16 @@ from pathlib import Path
 from gotphase import oscillator, phases
 
 ROOT = Path(__file__).resolve().parent.parent
-MACRO_STOP = 4.0e-6
 
 
 def macro_deck(header, netlist, code):
-    """The phases bench at one code and a shorter stop, on sign-off's netlist."""
+    """The phases bench at one code, on sign-off's netlist."""
     deck = (ROOT / "tb/phases.sp").read_text()
     deck = re.sub(r"(?m)^\.include cells/gp_\w+\.sp\n", "", deck)
     deck = deck.replace(".include cells/gotphase.sp", f".include {header}\n.include {netlist}\n.include {ROOT}/cells/gotphase.sp")
     deck, count = re.subn(r"(?m)^\.param code=\d+$", f".param code={code}", deck)
-    deck, stops = re.subn(r"(?m)^tran (\S+) 5\.7u ", rf"tran \g<1> {MACRO_STOP} ", deck)
-    if count != 1 or stops != 1:
-        raise oscillator.RunError("tb/phases.sp no longer has one '.param code' line and one 5.7u tran line")
+    if count != 1:
+        raise oscillator.RunError("tb/phases.sp no longer has one '.param code' line")
     return deck
 
 
@@ -38,7 +36,7 @@ def main():
         # Run the whole macro at that code
         print(f"running the macro at code {code}", file=sys.stderr)
         oscillator.run_ngspice(macro_deck(header, netlist, code), folder, "macro")
-        figures = phases.measure(phases.read_table(folder / "phases.txt"), MACRO_STOP)
+        figures = phases.measure(phases.read_table(folder / "phases.txt"), phases.STOP)
     except (oscillator.RunError, phases.MeasurementError) as error:
         print(f"trim: error: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,7 @@ def measure(name, **options):
 
 
 def run(name):
-    return subprocess.run([sys.executable, "-m", "gotphase.phases", "--data", str(CASES / name)],
+    return subprocess.run([sys.executable, "-m", "gotphase.phases", "--data", str(CASES / name), "--stop", "5.7e-6"],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -50,6 +50,33 @@ def test_skew_shows_in_the_right_spacings_with_sign():
     assert spacing[2] == pytest.approx(47.0, abs=1e-4)
     assert spacing[3] == pytest.approx(43.0, abs=1e-4)
     assert spacing[0] == pytest.approx(45.0, abs=1e-4)
+
+
+def test_good_case_has_no_stray_edges():
+    assert measure("good.txt")["stray_edges"] == 0
+
+
+def test_burst_before_the_rotation_counts_every_edge():
+    figures = measure("glitch_start.txt")
+    # Five 4 ns pulses on each of the eight phases, two edges each
+    assert figures["stray_edges"] == 80
+    assert figures["rotation_ok"] == 1
+    assert figures["startup_us"] == pytest.approx(1.251 - 0.2, abs=1e-4)
+
+
+def test_stray_edges_count_short_pulses_only():
+    period = 250e-9
+    rises = np.array([0.0, 100e-9, 250e-9])
+    falls = np.array([50e-9, 110e-9, 375e-9])
+    # The 10 ns pulse at 100 ns is bounded by two edges; the 50 ns pulse by two more
+    assert phases.stray_edges([(None, rises, falls)], period) == 4
+    assert phases.stray_edges([(None, rises, falls)], period / 10) == 0
+
+
+def test_pulse_that_misses_the_rail_fails_rotation():
+    figures = measure("weak_pulse.txt")
+    assert figures["rotation_ok"] == 0
+    assert "startup_us" not in figures
 
 
 def test_swapped_edges_fail_rotation():
@@ -130,5 +157,5 @@ def test_command_prints_each_figure():
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names.count("spacing_deg") == 8
-    for name in ("rotation_ok", "spacing01_deg", "fout_mhz", "startup_us", "idd_ua", "bias_settle_us"):
+    for name in ("rotation_ok", "spacing01_deg", "fout_mhz", "stray_edges", "startup_us", "idd_ua", "bias_settle_us"):
         assert names.count(name) == 1

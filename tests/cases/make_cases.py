@@ -41,7 +41,17 @@ def write(name, columns, stop=STOP, garble_row=None):
     print(f"wrote {name}: {len(lines) - 1} rows")
 
 
-def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP, ctat=0.3, slot=None):
+def burst(start, count, width, edge=0.5e-9):
+    """Breakpoints of count short high pulses, low before and after."""
+    points = [(0.0, 0.0)]
+    for pulse in range(count):
+        rise = start + 2 * pulse * width
+        points += [(rise, 0.0), (rise + edge, VDD), (rise + width, VDD), (rise + width + edge, 0.0)]
+    return points
+
+
+def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP, ctat=0.3, slot=None,
+          glitch=None, weak=None):
     period = 1 / frequency
     start = 1.0e-6
     columns = {}
@@ -51,6 +61,11 @@ def macro(frequency=4e6, order=range(8), skews=None, hold=None, stop=STOP, ctat=
         points = square(period, slot * (step or period / 8), start, stop, (skews or {}).get(index))
         if hold and index == hold[0]:
             points = [(moment, value) for moment, value in points if moment < hold[1]] + [(hold[1], 0.0)]
+        if glitch:
+            points = burst(*glitch) + [(moment, value) for moment, value in points if moment >= start]
+        if weak and index == weak[0]:
+            points = [(moment, min(value, weak[3]) if weak[1] <= moment <= weak[2] else value)
+                      for moment, value in points]
         columns[f"v(ph{index})"] = points
     columns["v(en)"] = [(0.0, 0.0), (ENABLE_AT - 2.5e-9, 0.0), (ENABLE_AT + 2.5e-9, VDD)]
     columns["v(vbl)"] = [(0.0, 0.0), (ENABLE_AT, 0.0), (0.8e-6, 0.65)]
@@ -78,6 +93,8 @@ def main():
     write("garbled.txt", macro(), garble_row=300)
     write("ctat_dead.txt", macro(ctat=0.0))
     write("bunched.txt", macro(slot=2 / 360 * 250e-9))
+    write("glitch_start.txt", macro(glitch=(0.3e-6, 5, 4e-9)))
+    write("weak_pulse.txt", macro(weak=(5, 5.40e-6, 5.54e-6, 1.2)))
     return 0
 
 
