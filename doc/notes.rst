@@ -146,6 +146,25 @@ Rotation check too loose
    now also requires each phase to rise in its own eighth of the period, and
    a synthetic case with 2-degree spacings covers it.
 
+Outputs before the first valid cycle
+   The phases bench's own waveforms of the first cut at tt show every PH
+   output toggling at about 275 MHz for about 180 ns after enable, because
+   all four converters put CK high while the ring's nodes sit at VSS. The
+   measurement did not see it, because it judged only the last four cycles.
+   It now prints stray_edges, the number of PH edges that bound a pulse
+   shorter than a quarter period from enable on, and a project row holds it
+   at 0 at every corner. The first cut gives 776 at tt (``signoff sim
+   signoff/gotphase.toml phases --corner tt_027C_1v80 --samples 0``,
+   schematic). The synthetic case glitch_start covers the count.
+
+Swing check masked by the previous pulse
+   The measurement checked each phase's swing over a whole PH0 cycle, which
+   also holds the end of the previous full pulse of PH4 to PH7, so a pulse
+   that crossed VDD/2 but never reached the rail passed. Every pulse that
+   starts in a measured cycle is now judged up to its next edge, and the
+   synthetic case weak_pulse (PH5 reaching 1.2 V in the last cycle) fails
+   rotation_ok, where the old check passed it.
+
 Attempts at missed limits
 -------------------------
 
@@ -213,3 +232,16 @@ a drift run about 6.5 min. This is above the 30-minute aim and about four
 times the plan's estimate of 70 CPU minutes, mostly because the 34 phases
 runs (four corners and 30 mismatch samples) take about 6 CPU minutes each at
 reltol 1e-4 and a 0.5 ns step.
+
+Transient step of the phases bench
+   The first cut at tt and code 16 was run with the step and stop changed
+   in a copy of tb/phases.sp (``signoff sim signoff/gotphase.toml phases
+   --corner tt_027C_1v80 --samples 0``, schematic). A 0.5 ns step to 5.7 us
+   gave 3.7872 MHz in 6.9 min, a 1 ns step to 3.6 us gave 3.7862 MHz
+   (0.03% apart) in 4.5 min, and a 2 ns step gave 3.7824 MHz (0.10% from
+   1 ns). The step is limited by the circuit's own edges, so the time falls
+   less than the step grows. A run with reltol 1e-3 took 1.7 min but moved
+   the spacings by up to 0.8 degree, so reltol stays at 1e-4. The bench now
+   runs at 1 ns to 3.2 us, which leaves room for a start-up of up to 2.0 us
+   and four good cycles after it. A longer start-up fails the measurement,
+   because too few good cycles remain.
