@@ -1,0 +1,465 @@
+"""Drawn core of gotphase"""
+
+import argparse
+import math
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# GDS layers of sky130
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "met3_label": (70, 5), "met3_pin": (70, 16), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "hvi": (75, 20), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13), "boundary": (235, 4),
+}
+
+# Drawing rules in um, each with a little margin over the kit's
+SD = 0.30               # source or drain length, licon centred 0.15 from the outer edge
+ENDCAP = 0.15
+STRAP_GAP = 0.10        # poly strap above the diffusion
+STRAP = 0.27
+COLUMN = 0.45           # riser pitch, a 0.28 riser and 0.17 of space
+RISER = 0.28
+TRACK = 0.34
+TRACK_PITCH = 0.64
+SHIELD_PITCH = 0.94     # a shielded track keeps 0.6 from its shields, which halves its side capacitance
+TAP_HEIGHT = 0.41
+TAP_GAP = 0.45
+ROW_GAP = 0.35
+WELL_MARGIN = 0.25
+WELL_GAP = 1.5          # extra space where a row changes well, n-wells of two nets 1.27 apart
+UNIT_GAP = 1.6          # keeps n-wells of two nets 1.27 apart
+MIN_WIDTH = {"sky130_fd_pr__nfet_05v0_nvt": 1.0}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Device:
+    def __init__(self, name, nets, model, params):
+        self.name, self.nets, self.model, self.params = name, nets, model, params
+
+    @property
+    def pmos(self):
+        return "pfet" in self.model
+
+    @property
+    def mos(self):
+        return "fet" in self.model
+
+    def value(self, key, default=None):
+        return float(self.params[key]) if key in self.params else default
+
+
+def read_cell(cell):
+    """Ports and devices of one subcircuit file."""
+    text = (ROOT / "cells" / f"{cell}.sp").read_text()
+    lines, joined = text.splitlines(), []
+    for line in lines:
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    ports, devices, inside = None, [], False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            devices.append(Device(words[0], plain[:-1], plain[-1], params))
+    if ports is None:
+        raise SystemExit(f"layout: no subcircuit {cell} in cells/{cell}.sp")
+    return ports, devices
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        to = lambda value: int(round(snap(value) * 1000))
+        self.cell.shapes(self.index[layer]).insert(db.Box(to(min(x1, x2)), to(min(y1, y2)), to(max(x1, x2)), to(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(string, db.Trans(int(round(x * 1000)), int(round(y * 1000)))))
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of one size as fit between low and high."""
+    count = max(1, int(math.floor((high - low - size) / pitch + 1e-9)) + 1)
+    first = (low + high) / 2 - (count - 1) * pitch / 2
+    return [first + n * pitch for n in range(count)]
+
+
+def contact_strip(canvas, x, y1, y2):
+    """licon, li, mcon and met1 over one source or drain, with room for a via at the top."""
+    for y in spread(y1 + 0.065, y2 - 0.065, 0.17, 0.34):
+        canvas.square("licon", x, y, 0.17)
+    cuts = spread(y1 + 0.065, y2 - 0.065, 0.17, 0.34)
+    low, high = cuts[0] - 0.085 - 0.09, cuts[-1] + 0.085 + 0.09
+    canvas.box("li", x - 0.085, low, x + 0.085, high)
+    for y in spread(low, high, 0.17, 0.36):
+        canvas.square("mcon", x, y, 0.17)
+    top = max(high + 0.06, low + 0.40)
+    canvas.box("met1", x - 0.13, low - 0.06, x + 0.13, top)
+    return top - 0.085 - 0.075
+
+
+class Mos:
+    """One finger, gate vertical, source left, drain right, gate pad right of the drain."""
+
+    def __init__(self, device, width, length):
+        self.device, self.w, self.l = device, width, length
+
+    def columns(self, x0):
+        xs = x0 + 0.15
+        xd = x0 + SD + self.l + 0.15
+        return {"s": xs, "d": xd, "g": xd + COLUMN}
+
+    def pitch(self):
+        return 2 * SD + self.l + COLUMN + 0.30
+
+    def height(self):
+        return self.w + STRAP_GAP + STRAP + 0.03
+
+    def draw(self, canvas, x0, y0):
+        w, l = self.w, self.l
+        x1 = x0 + 2 * SD + l
+        canvas.box("diff", x0, y0, x1, y0 + w)
+        columns = self.columns(x0)
+        yc = y0 + w + STRAP_GAP + STRAP / 2
+        canvas.box("poly", x0 + SD, y0 - ENDCAP, x0 + SD + l, y0 + w + STRAP_GAP + STRAP)
+        canvas.box("poly", x0 + SD, y0 + w + STRAP_GAP, columns["g"] + 0.165, y0 + w + STRAP_GAP + STRAP)
+        canvas.square("licon", columns["g"], yc, 0.17)
+        canvas.square("npc", columns["g"], yc, 0.37)
+        canvas.box("li", columns["g"] - 0.085, yc - 0.175, columns["g"] + 0.085, yc + 0.175)
+        canvas.square("mcon", columns["g"], yc, 0.17)
+        canvas.box("met1", columns["g"] - 0.13, yc - 0.16, columns["g"] + 0.13, yc + 0.16)
+        vias = {"g": yc}
+        for key in ("s", "d"):
+            vias[key] = contact_strip(canvas, columns[key], y0, y0 + w)
+        if "lvt" in self.device.model:
+            canvas.box("lvtn", x0 - 0.18, y0 - 0.18 - ENDCAP, x1 + 0.18, y0 + w + 0.18)
+
+        # Join terminals of one net over the gate strap, so they share a riser
+        nets, joined = mos_nets(self.device), set()
+        if nets["d"] == nets["s"]:
+            canvas.box("met1", columns["s"] - 0.13, y0 + w - 0.2, columns["s"] + 0.13, yc + 0.16)
+            canvas.box("met1", columns["d"] - 0.13, y0 + w - 0.2, columns["d"] + 0.13, yc + 0.16)
+            canvas.box("met1", columns["s"] - 0.13, yc - 0.16, columns["d"] + 0.13, yc + 0.16)
+            joined.add("d")
+        if nets["d"] == nets["g"]:
+            canvas.box("met1", columns["d"] - 0.13, y0 + w - 0.2, columns["d"] + 0.13, yc + 0.16)
+            canvas.box("met1", columns["d"] - 0.13, yc - 0.16, columns["g"] + 0.13, yc + 0.16)
+            joined.add("g")
+        return {key: (columns[key], vias[key]) for key in columns if key not in joined}
+
+
+def split(device):
+    """Two halves of a device, or the whole device where a half would fall under the model's width."""
+    w, l = device.value("w"), device.value("l")
+    least = MIN_WIDTH.get(device.model, 0.42)
+    if w / 2 >= least - 1e-9:
+        return [Mos(device, snap(w / 2), l), Mos(device, snap(w / 2), l)]
+    return [Mos(device, w, l)]
+
+
+class Dummy(Device):
+    def __init__(self, like, tie):
+        super().__init__(like.name + "_dummy", [tie] * 4, like.model, like.params)
+        self.like = like
+
+
+def spacing_kind(device):
+    """Rows keep the spacing of the device that a dummy copies, so a dummy unit matches its neighbours."""
+    device = getattr(device, "like", device)
+    return device.pmos, mos_nets(device)["b"]
+
+
+class Row:
+    def __init__(self, key, parts):
+        self.key, self.parts = key, parts
+
+
+def mos_nets(device):
+    drain, gate, source, bulk = device.nets
+    return {"d": drain, "g": gate, "s": source, "b": bulk}
+
+
+class Unit:
+    """A stack of rows, one kind of device in each row."""
+
+    def __init__(self, label, rows):
+        self.label, self.rows = label, rows
+
+    def build(self, canvas, x0, y0, risers, supply):
+        taps = []
+        for row in self.rows:
+            net = mos_nets(row.parts[0].device)["b"]
+            if net not in taps:
+                taps.append(net)
+        tap_columns = {net: x0 + 0.3 + n * COLUMN for n, net in enumerate(taps)}
+        used = list(tap_columns.values())
+        start = x0 + 0.3 + len(taps) * COLUMN + 0.3
+        # Place the widest rows first, so narrow devices fill the columns between their terminals
+        spots_of, right = {}, start
+        for row in sorted(self.rows, key=lambda row: -sum(part.pitch() for part in row.parts)):
+            cursor, spots = start, []
+            for part in row.parts:
+                x = cursor
+                for _ in range(4000):
+                    if all(abs(c - u) >= COLUMN - 1e-6 for c in part.columns(x).values() for u in used):
+                        break
+                    x += 0.05
+                else:
+                    raise SystemExit(f"layout: no free column for {part.device.name}")
+                used.extend(part.columns(x).values())
+                spots.append((part, x))
+                cursor = x + part.pitch()
+            spots_of[id(row)] = spots
+            right = max(right, cursor)
+
+        # Stack the rows
+        placed, y, previous = [], y0, None
+        for row in self.rows:
+            kind = spacing_kind(row.parts[0].device)
+            if previous is not None and kind != previous:
+                y += WELL_GAP
+            previous = kind
+            placed.append((row, kind, y, spots_of[id(row)]))
+            y += TAP_HEIGHT + TAP_GAP + max(part.height() for part in row.parts) + ROW_GAP
+        x1 = right + 0.2
+
+        # Draw each row with its tap strip
+        wells = []
+        for row, _, ytap, spots in placed:
+            pmos, bulk = row.parts[0].device.pmos, mos_nets(row.parts[0].device)["b"]
+            ydev = ytap + TAP_HEIGHT + TAP_GAP
+            top = ydev + max(part.height() for part in row.parts)
+            middle = ytap + TAP_HEIGHT + TAP_GAP / 2
+            canvas.box("tap", x0 + 0.1, ytap, x1 - 0.1, ytap + TAP_HEIGHT)
+            for x in spread(x0 + 0.1 + 0.12, x1 - 0.1 - 0.12, 0.17, 0.34):
+                canvas.square("licon", x, ytap + TAP_HEIGHT / 2, 0.17)
+            canvas.box("li", x0 + 0.1, ytap + TAP_HEIGHT / 2 - 0.085, x1 - 0.1, ytap + TAP_HEIGHT / 2 + 0.085)
+            for x in spread(x0 + 0.15, x1 - 0.15, 0.17, 0.36):
+                canvas.square("mcon", x, ytap + TAP_HEIGHT / 2, 0.17)
+            canvas.box("met1", x0 + 0.1, ytap + TAP_HEIGHT / 2 - 0.16, x1 - 0.1, ytap + TAP_HEIGHT / 2 + 0.16)
+            risers.append((bulk, tap_columns[bulk], ytap + TAP_HEIGHT / 2))
+            tap_implant, device_implant = ("nsdm", "psdm") if pmos else ("psdm", "nsdm")
+            canvas.box(tap_implant, x0, ytap - 0.125, x1, middle)
+            canvas.box(device_implant, x0, middle, x1, ydev + max(part.w for part in row.parts) + 0.13)
+            if pmos:
+                wells.append((bulk, ytap - WELL_MARGIN, top + WELL_MARGIN))
+            for part, x in spots:
+                pins = part.draw(canvas, x, ydev)
+                nets = mos_nets(part.device)
+                for key, (x, y) in pins.items():
+                    risers.append((nets[key], x, y))
+
+        # Merge the wells of consecutive rows on one net
+        merged = []
+        for net, low, high in wells:
+            if merged and merged[-1][0] == net and low - merged[-1][2] < 2 * WELL_GAP:
+                merged[-1][2] = high
+            else:
+                merged.append([net, low, high])
+        for net, low, high in merged:
+            canvas.box("nwell", x0 - 0.15, low, x1 + 0.15, high)
+        return x1, y
+
+
+class Channel:
+    """Full-length met3 tracks over the rows, one a net, shielded nets between VSS tracks."""
+
+    def __init__(self, nets, shielded, ground):
+        order = []
+        self.shielded = shielded
+        shielded = [net for net in nets if shielded(net)]
+        others = [net for net in nets if net not in shielded and net != ground]
+        for net in shielded:
+            order += [ground, net]
+        order += [ground] + others
+        self.order = order
+
+    def draw(self, canvas, x0, x1, y0, risers, labels):
+        centres, places, y = {}, [], y0
+        for n, net in enumerate(self.order):
+            if n:
+                y += SHIELD_PITCH if self.shielded(net) or self.shielded(self.order[n - 1]) else TRACK_PITCH
+            places.append(y)
+            centres.setdefault(net, []).append(y)
+            canvas.box("met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        shielded = [n for n, net in enumerate(self.order) if self.shielded(net)]
+        band = places[shielded[-1] + 1] if shielded else y0
+        for net, x, y in risers:
+            stops = centres[net]
+            top = max(stops)
+
+            # Run every riser of a shielded net to the top of the band, so each of them crosses the same tracks
+            if self.shielded(net):
+                top = band
+            canvas.box("met2", x - RISER / 2, y - 0.075 - 0.085, x + RISER / 2, top + 0.1 + 0.085)
+            canvas.square("via", x, y, 0.15)
+            for stop in stops:
+                canvas.square("via2", x, stop, 0.2)
+        for net in labels:
+            y = centres[net][0]
+            canvas.text("met3_label", net, x0 + 0.5, y)
+            canvas.box("met3_pin", x0, y - TRACK / 2, x0 + 1.0, y + TRACK / 2)
+        return y + TRACK_PITCH
+
+
+def merge_risers(risers):
+    """One riser a column, starting at its lowest via; a column that serves two nets is a fault."""
+    columns = {}
+    for net, x, y in risers:
+        key = round(x, 3)
+        if key in columns and columns[key][0] != net:
+            raise SystemExit(f"layout: column {x:.3f} carries {columns[key][0]} and {net}")
+        columns.setdefault(key, [net, x, []])[2].append(y)
+    flat = []
+    for net, x, ys in columns.values():
+        for y in ys:
+            flat.append((net, x, y))
+    return flat
+
+
+# Cells
+
+INDEXED = re.compile(r"^x([a-z_]+?)(\d)([a-z]?)$", re.I)
+
+
+def stage_units(devices, order, tie_n, tie_p, shielded):
+    """Units 0 1 2 3 3 2 1 0 from indexed devices, dummies at both ends, the rest in a unit of its own."""
+    halves, common = {}, []
+    for device in devices:
+        match = INDEXED.match(device.name)
+        if not match or not device.mos:
+            common.append(device)
+            continue
+        index = int(match[2])
+        key = match[1].lower() + match[3].lower()
+        parts = split(device)
+        halves.setdefault(index, {})[key] = parts
+    keys = sorted({key for stage in halves.values() for key in stage})
+
+    # Put the two sides of a stage (p and n, a and b) side by side in one row
+    rows_named = {}
+    for key in keys:
+        side = key[-1:]
+        twin = key[:-1] + {"p": "n", "n": "p", "a": "b", "b": "a"}.get(side, "")
+        rows_named.setdefault(key[:-1] if twin != key and twin in keys else key, []).append(key)
+
+    def rows_of(index, half):
+        rows = []
+        for name, members in rows_named.items():
+            parts = []
+            for key in members:
+                found = halves[index].get(key, [])
+                if len(found) == 2:
+                    parts.append(found[half])
+                elif len(found) == 1 and half == (0 if key[-1:] in ("a", "p", "") else 1):
+                    parts.append(found[0])
+            rows.append(Row(name, parts))
+        return rows
+
+    def sort_rows(rows):
+        rows = [row for row in rows if row.parts]
+
+        # Keep rows that touch a shielded net next to the tracks, each well group together
+        near = lambda row: any(shielded(net) for part in row.parts for net in getattr(part.device, "like", part.device).nets)
+        kind = lambda row: (spacing_kind(row.parts[0].device)[0], spacing_kind(row.parts[0].device)[1] != "VDD")
+        return sorted(rows, key=lambda row: (near(row), kind(row), row.key))
+
+    def dummy(rows):
+        copies = []
+        for row in rows:
+            parts = []
+            for part in row.parts:
+                tie = tie_p if part.device.pmos else tie_n
+                parts.append(Mos(Dummy(part.device, tie), part.w, part.l))
+            copies.append(Row(row.key, parts))
+        return copies
+
+    units = []
+    first = None
+    for position, index in enumerate(order):
+        half = 0 if position < len(order) // 2 else 1
+        rows = sort_rows(rows_of(index, half))
+        if first is None:
+            first = rows
+        units.append(Unit(f"{index}{'ab'[half]}", rows))
+    ends = sort_rows(dummy(first))
+    units = [Unit("dummy", ends)] + units + [Unit("dummy", ends)]
+    if common:
+        rows = [Row(device.name, [Mos(device, device.value("w"), device.value("l"))]) for device in common]
+        units.append(Unit("common", sorted(rows, key=lambda row: (row.parts[0].device.pmos, row.key))))
+    return units
+
+
+SHIELDED = {
+    "gp_ring": re.compile(r"^O\d[PN]$"),
+    "gp_latch_ring": re.compile(r"^(CK\d+|QB?\d)$"),
+    "gp_replica_bias": re.compile(r"^$"),
+}
+
+
+def build(cell, out):
+    ports, devices = read_cell(cell)
+    canvas = Canvas(cell)
+    units = stage_units(devices, [0, 1, 2, 3, 3, 2, 1, 0], "VSS", "VDD", SHIELDED[cell].match)
+
+    # Place the units side by side
+    risers, x, top = [], 0.0, 0.0
+    for unit in units:
+        x1, y1 = unit.build(canvas, x, 0.0, risers, "VSS")
+        x, top = x1 + UNIT_GAP, max(top, y1)
+    width = x - UNIT_GAP
+
+    # Run every net as a track over the rows
+    nets = []
+    for net, _, _ in risers:
+        if net not in nets:
+            nets.append(net)
+    nets = [net for net in ports if net in nets] + [net for net in nets if net not in ports]
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise SystemExit(f"layout: {cell} ports with no device: {missing}")
+    channel = Channel(nets, SHIELDED[cell].match, "VSS")
+    height = channel.draw(canvas, 0.0, width, top + 1.0, merge_risers(risers), ports)
+    canvas.box("boundary", -1.0, -1.0, width + 1.0, height + 1.0)
+
+    out.parent.mkdir(parents=True, exist_ok=True)
+    canvas.layout.write(str(out))
+    print(f"layout: {cell} {width:.1f} x {height:.1f} um, {len(risers)} risers, {len(channel.order)} tracks -> {out}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the gotphase core cells")
+    parser.add_argument("cells", nargs="*", default=["gp_latch_ring", "gp_ring", "gp_replica_bias"])
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args()
+    for cell in args.cells:
+        build(cell, pathlib.Path(args.out) / f"{cell}.gds")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
