@@ -134,6 +134,12 @@ class Mos:
         xd = x0 + SD + self.l + 0.15
         return {"s": xs, "d": xd, "g": xd + COLUMN}
 
+    def risers(self, x0):
+        """Columns that carry a riser, by net; a drain joined to its source or gate has none."""
+        nets, columns = mos_nets(self.device), self.columns(x0)
+        keys = ["s"] + (["d"] if nets["d"] != nets["s"] else []) + (["g"] if nets["g"] != nets["d"] else [])
+        return [(columns[key], nets[key]) for key in keys]
+
     def pitch(self):
         return 2 * SD + self.l + COLUMN + 0.30
 
@@ -204,6 +210,39 @@ def mos_nets(device):
     return {"d": drain, "g": gate, "s": source, "b": bulk}
 
 
+def fits(part, x, used):
+    """Number of risers shared with a column of the same net, or None where a riser would clash."""
+    shared = 0
+    for column, net in part.risers(x):
+        for other, owner in used:
+            if abs(column - other) < 1e-6 and net == owner:
+                shared += 1
+            elif abs(column - other) < COLUMN - 1e-6:
+                return None
+    return shared
+
+
+def place(part, cursor, used):
+    """The leftmost free place at or after cursor, or a little further where a riser can share a column."""
+    x = cursor
+    for _ in range(4000):
+        if fits(part, x, used) is not None:
+            break
+        x = snap(x + 0.05)
+    else:
+        raise SystemExit(f"layout: no free column for {part.device.name}")
+    best, score = x, fits(part, x, used)
+    offsets = [(column - cursor, net) for column, net in part.risers(cursor)]
+    for other, owner in used:
+        for offset, net in offsets:
+            candidate = snap(other - offset)
+            if net == owner and cursor - 1e-6 <= candidate <= x + 3.0:
+                found = fits(part, candidate, used)
+                if found is not None and (found > score or (found == score and candidate < best)):
+                    best, score = candidate, found
+    return best
+
+
 class Unit:
     """A stack of rows, one kind of device in each row."""
 
@@ -217,21 +256,15 @@ class Unit:
             if net not in taps:
                 taps.append(net)
         tap_columns = {net: x0 + 0.3 + n * COLUMN for n, net in enumerate(taps)}
-        used = list(tap_columns.values())
+        used = [(x, net) for net, x in tap_columns.items()]
         start = x0 + 0.3 + len(taps) * COLUMN + 0.3
         # Place the widest rows first, so narrow devices fill the columns between their terminals
         spots_of, right = {}, start
         for row in sorted(self.rows, key=lambda row: -sum(part.pitch() for part in row.parts)):
             cursor, spots = start, []
             for part in row.parts:
-                x = cursor
-                for _ in range(4000):
-                    if all(abs(c - u) >= COLUMN - 1e-6 for c in part.columns(x).values() for u in used):
-                        break
-                    x += 0.05
-                else:
-                    raise SystemExit(f"layout: no free column for {part.device.name}")
-                used.extend(part.columns(x).values())
+                x = place(part, cursor, used)
+                used.extend(part.risers(x))
                 spots.append((part, x))
                 cursor = x + part.pitch()
             spots_of[id(row)] = spots
@@ -361,24 +394,28 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
         halves.setdefault(index, {})[key] = parts
     keys = sorted({key for stage in halves.values() for key in stage})
 
-    # Put the two sides of a stage (p and n, a and b) side by side in one row
-    rows_named = {}
+    # Give each side of a stage (p and n, a and b) a sub-unit of its own, drawn alike, so either side
+    # sees the same wires; devices with no twin go in a third sub-unit on the left
+    sides = {}
     for key in keys:
         side = key[-1:]
         twin = key[:-1] + {"p": "n", "n": "p", "a": "b", "b": "a"}.get(side, "")
-        rows_named.setdefault(key[:-1] if twin != key and twin in keys else key, []).append(key)
+        if twin != key and twin in keys:
+            sides[key] = (1 if side in "pa" else 2, key[:-1])
+        else:
+            sides[key] = (0, key)
 
-    def rows_of(index, half):
+    def rows_of(index, half, group):
         rows = []
-        for name, members in rows_named.items():
-            parts = []
-            for key in members:
-                found = halves[index].get(key, [])
-                if len(found) == 2:
-                    parts.append(found[half])
-                elif len(found) == 1 and half == (0 if key[-1:] in ("a", "p", "") else 1):
-                    parts.append(found[0])
-            rows.append(Row(name, parts))
+        for key in keys:
+            number, name = sides[key]
+            found = halves[index].get(key, [])
+            if number != group:
+                continue
+            if len(found) == 2:
+                rows.append(Row(name, [found[half]]))
+            elif len(found) == 1 and half == (0 if key[-1:] in ("a", "p", "") else 1):
+                rows.append(Row(name, [found[0]]))
         return rows
 
     def sort_rows(rows):
@@ -399,16 +436,16 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
             copies.append(Row(row.key, parts))
         return copies
 
-    units = []
-    first = None
+    units, first = [], None
     for position, index in enumerate(order):
         half = 0 if position < len(order) // 2 else 1
-        rows = sort_rows(rows_of(index, half))
+        groups = [sort_rows(rows_of(index, half, group)) for group in range(3)]
+        groups = [rows for rows in groups if rows]
         if first is None:
-            first = rows
-        units.append(Unit(f"{index}{'ab'[half]}", rows))
-    ends = sort_rows(dummy(first))
-    units = [Unit("dummy", ends)] + units + [Unit("dummy", ends)]
+            first = groups
+        units += [Unit(f"{index}{'ab'[half]}", rows) for rows in groups]
+    ends = [Unit("dummy", sort_rows(dummy(rows))) for rows in first]
+    units = ends + units + ends
     if common:
         rows = [Row(device.name, [Mos(device, device.value("w"), device.value("l"))]) for device in common]
         units.append(Unit("common", sorted(rows, key=lambda row: (row.parts[0].device.pmos, row.key))))
