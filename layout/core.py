@@ -342,15 +342,15 @@ class Channel:
             canvas.box("met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
         shielded = [n for n, net in enumerate(self.order) if self.shielded(net)]
         band = places[shielded[-1] + 1] if shielded else y0
-        for net, x, y in risers:
+        for net, x, y, *cut in risers:
             stops = centres[net]
             top = max(stops)
 
             # Run every riser of a shielded net to the top of the band, so each of them crosses the same tracks
             if self.shielded(net):
                 top = band
-            canvas.box("met2", x - RISER / 2, y - 0.075 - 0.085, x + RISER / 2, top + 0.1 + 0.085)
-            canvas.square("via", x, y, 0.15)
+            canvas.box("met2", x - RISER / 2, y - (0.1 if cut else 0.075) - 0.085, x + RISER / 2, top + 0.1 + 0.085)
+            canvas.square(cut[0] if cut else "via", x, y, 0.2 if cut else 0.15)
             for stop in stops:
                 canvas.square("via2", x, stop, 0.2)
         for net in labels:
@@ -363,16 +363,12 @@ class Channel:
 def merge_risers(risers):
     """One riser a column, starting at its lowest via; a column that serves two nets is a fault."""
     columns = {}
-    for net, x, y in risers:
+    for net, x, y, *cut in risers:
         key = round(x, 3)
         if key in columns and columns[key][0] != net:
             raise SystemExit(f"layout: column {x:.3f} carries {columns[key][0]} and {net}")
-        columns.setdefault(key, [net, x, []])[2].append(y)
-    flat = []
-    for net, x, ys in columns.values():
-        for y in ys:
-            flat.append((net, x, y))
-    return flat
+        columns.setdefault(key, [net, x, []])[2].append((y, *cut))
+    return [(net, x, *place) for net, x, places in columns.values() for place in places]
 
 
 # Cells
@@ -452,6 +448,131 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
     return units
 
 
+class Resistor:
+    """res_high_po as vertical segments in series, joined head to head in met1.
+
+    Each segment adds a head and 0.247 um of effective length in the kit's model. The drawn
+    body is shortened by 1.136 um for every extra segment to keep the value, but by no more
+    than 0.8%, inside what LVS accepts.
+    """
+
+    SEGMENT = 60.0
+    PITCH = 1.6
+    HEAD = 2.08
+
+    def __init__(self, device):
+        self.device = device
+        self.w, self.l = device.value("w"), device.value("l")
+        self.count = max(1, math.ceil(self.l / self.SEGMENT))
+        self.body = snap(max(self.l - 1.136 * (self.count - 1), 0.992 * self.l) / self.count)
+
+    def build(self, canvas, x0, y0, risers, supply):
+        w, half = self.w, self.w / 2
+        xs = [x0 + 0.9 + n * self.PITCH for n in range(self.count)]
+        low, high = y0 + 0.3, y0 + 0.3 + 2 * self.HEAD + self.body
+        heads = {}
+        for n, x in enumerate(xs):
+            canvas.box("poly", x - half, low, x + half, high)
+            canvas.box("polyres", x - half, low + self.HEAD, x + half, high - self.HEAD)
+            for end, (a, b) in (("bottom", (low + 0.08, low + self.HEAD)), ("top", (high - self.HEAD, high - 0.08))):
+                canvas.box("licon", x - 0.095, a, x + 0.095, b)
+                canvas.box("li", x - half, a - 0.08, x + half, b + 0.08)
+                for y in spread(a, b, 0.17, 0.36):
+                    canvas.square("mcon", x - 0.18, y, 0.17)
+                    canvas.square("mcon", x + 0.18, y, 0.17)
+                canvas.box("met1", x - 0.295, a - 0.055, x + 0.295, b + 0.05)
+                heads[n, end] = (x, (a + b) / 2, a, b)
+        canvas.box("npc", xs[0] - 0.44, low - 0.095, xs[-1] + 0.44, high + 0.095)
+        canvas.box("rpm", xs[0] - 0.635, low - 0.2, xs[-1] + 0.635, high + 0.2)
+        canvas.box("psdm", xs[0] - 0.635, low - 0.2, xs[-1] + 0.635, high + 0.2)
+
+        # Join the segments head to head, alternately at the bottom and the top
+        for n in range(self.count - 1):
+            end = "bottom" if n % 2 == 0 else "top"
+            x, _, a, b = heads[n, end]
+            canvas.box("met1", x - 0.295, a - 0.055, heads[n + 1, end][0] + 0.295, b + 0.05)
+        first, last = self.device.nets[0], self.device.nets[1]
+        risers.append((first, xs[0], heads[0, "top"][1]))
+        free = "bottom" if self.count == 1 or (self.count - 2) % 2 == 1 else "top"
+        risers.append((last, xs[-1], heads[self.count - 1, free][1]))
+        return xs[-1] + 1.0, high + 0.6
+
+
+class Capacitor:
+    """cap_mim_m3_1: met3 bottom plate, met4 top plate over the capm, both brought to met2 risers."""
+
+    def __init__(self, device):
+        self.device = device
+        self.w, self.l = device.value("w"), device.value("l")
+
+    def build(self, canvas, x0, y0, risers, supply):
+        top_net, bottom_net = self.device.nets[0], self.device.nets[1]
+        island = (x0 + 0.2, y0 + 0.6)
+        left, bottom = x0 + 0.2 + 1.0 + 1.6, y0 + 0.6
+        right, upper = left + self.w, bottom + self.l
+        canvas.box("capm", left, bottom, right, upper)
+        canvas.box("met3", left - 0.2, bottom - 0.2, right + 1.6, upper + 0.2)
+        for x in spread(left + 0.3, right - 0.3, 0.2, 0.4):
+            for y in spread(bottom + 0.3, upper - 0.3, 0.2, 0.4):
+                canvas.square("via3", x, y, 0.2)
+        canvas.box("met4", left + 0.195, bottom + 0.195, right - 0.195, upper - 0.195)
+
+        # Bring the top plate out in met4 to a met3 island 1.6 um clear of the capm
+        canvas.box("met4", island[0], bottom + 0.195, left + 0.195 + 1.0, bottom + 1.195)
+        canvas.box("met3", island[0], island[1], island[0] + 1.0, island[1] + 1.0)
+        canvas.square("via3", island[0] + 0.75, island[1] + 0.5, 0.2)
+        risers.append((top_net, island[0] + 0.3, island[1] + 0.5, "via2"))
+        risers.append((bottom_net, right + 1.0, bottom + 0.5, "via2"))
+        return right + 1.8, upper + 1.6
+
+
+def paired(devices):
+    """Matched pairs: equal MOS on one source and bulk that drive two different drains."""
+    groups = {}
+    for device in devices:
+        if device.mos:
+            nets = mos_nets(device)
+            key = (device.model, device.params.get("w"), device.params.get("l"), nets["s"], nets["b"])
+            groups.setdefault(key, []).append(device)
+    return [group for group in groups.values() if len(group) == 2 and group[0].nets[0] != group[1].nets[0]]
+
+
+def replica_units(devices, ring_rows):
+    """Common-centroid pairs with dummies, the replica half-cell, the rest, resistors and the MIM."""
+    units, taken = [], set()
+    for first, second in paired(devices):
+        tie = mos_nets(first)["s"]
+        a, b = split(first), split(second)
+        dummy = Mos(Dummy(first, tie), a[0].w, a[0].l)
+        order = [a[0], b[0], b[1], a[1]] if len(a) == 2 and len(b) == 2 else a + b
+        units.append(Unit("pair", [Row("pair", [dummy] + order + [dummy])]))
+        taken |= {first.name, second.name}
+
+    # Draw the replica half-cell with the ring's rows
+    replica = [device for device in devices if device.mos and device.name not in taken
+               and re.sub(r"^x", "", device.name.lower()) in ring_rows]
+    if replica:
+        rows = [Row(device.name, [Mos(device, device.value("w"), device.value("l"))]) for device in replica]
+        units.append(Unit("replica", sorted(rows, key=lambda row: (row.parts[0].device.pmos, row.key))))
+        taken |= {device.name for device in replica}
+
+    # Pack the rest by polarity and well, a few devices a row
+    rest = {}
+    for device in devices:
+        if device.mos and device.name not in taken:
+            rest.setdefault((device.pmos, mos_nets(device)["b"], "lvt" in device.model), []).append(device)
+    rows = []
+    for key in sorted(rest):
+        group = sorted(rest[key], key=lambda device: device.name)
+        for n in range(0, len(group), 4):
+            rows.append(Row(f"{key}{n}", [Mos(device, device.value("w"), device.value("l")) for device in group[n:n + 4]]))
+    if rows:
+        units.append(Unit("rest", rows))
+    units += [Resistor(device) for device in devices if "res_" in device.model]
+    units += [Capacitor(device) for device in devices if "cap_mim" in device.model]
+    return units
+
+
 SHIELDED = {
     "gp_ring": re.compile(r"^O\d[PN]$"),
     "gp_latch_ring": re.compile(r"^(CK\d+|QB?\d)$"),
@@ -462,7 +583,12 @@ SHIELDED = {
 def build(cell, out):
     ports, devices = read_cell(cell)
     canvas = Canvas(cell)
-    units = stage_units(devices, [0, 1, 2, 3, 3, 2, 1, 0], "VSS", "VDD", SHIELDED[cell].match)
+    if cell == "gp_replica_bias":
+        _, ring = read_cell("gp_ring")
+        names = {re.sub(r"\d[a-z]?$", "", device.name.lower())[1:] for device in ring if INDEXED.match(device.name)}
+        units = replica_units(devices, names | {name[:-1] for name in names})
+    else:
+        units = stage_units(devices, [0, 1, 2, 3, 3, 2, 1, 0], "VSS", "VDD", SHIELDED[cell].match)
 
     # Place the units side by side
     risers, x, top = [], 0.0, 0.0
@@ -473,7 +599,7 @@ def build(cell, out):
 
     # Run every net as a track over the rows
     nets = []
-    for net, _, _ in risers:
+    for net, *_ in risers:
         if net not in nets:
             nets.append(net)
     nets = [net for net in ports if net in nets] + [net for net in nets if net not in ports]
