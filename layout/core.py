@@ -320,17 +320,26 @@ class Unit:
 
 
 class Channel:
-    """Full-length met3 tracks over the rows, one a net, shielded nets between VSS tracks."""
+    """Full-length met3 tracks over the rows, one a net; each group of shielded nets is a band
+    in which every net lies between two VSS tracks."""
 
-    def __init__(self, nets, shielded, ground):
-        order = []
-        self.shielded = shielded
-        shielded = [net for net in nets if shielded(net)]
-        others = [net for net in nets if net not in shielded and net != ground]
-        for net in shielded:
-            order += [ground, net]
-        order += [ground] + others
+    def __init__(self, nets, groups, ground):
+        self.groups = [re.compile(group) for group in groups]
+        order, self.band = [], {}
+        for number, group in enumerate(self.groups):
+            members = [net for net in nets if group.match(net) and net not in self.band]
+            for net in members:
+                order += [ground, net]
+                self.band[net] = number
+            if members:
+                order.append(ground)
+        order += [net for net in nets if net not in self.band and net != ground]
+        if ground not in order:
+            order.insert(0, ground)
         self.order = order
+
+    def shielded(self, net):
+        return net in self.band
 
     def draw(self, canvas, x0, x1, y0, risers, labels):
         centres, places, y = {}, [], y0
@@ -340,15 +349,17 @@ class Channel:
             places.append(y)
             centres.setdefault(net, []).append(y)
             canvas.box("met3", x0, y - TRACK / 2, x1, y + TRACK / 2)
-        shielded = [n for n, net in enumerate(self.order) if self.shielded(net)]
-        band = places[shielded[-1] + 1] if shielded else y0
+        tops = {}
+        for n, net in enumerate(self.order):
+            if self.shielded(net):
+                tops[self.band[net]] = places[n + 1]
         for net, x, y, *cut in risers:
             stops = centres[net]
             top = max(stops)
 
-            # Run every riser of a shielded net to the top of the band, so each of them crosses the same tracks
+            # Run every riser of a shielded net to the top of its band, so each of them crosses the same tracks
             if self.shielded(net):
-                top = band
+                top = tops[self.band[net]]
             canvas.box("met2", x - RISER / 2, y - (0.1 if cut else 0.075) - 0.085, x + RISER / 2, top + 0.1 + 0.085)
             canvas.square(cut[0] if cut else "via", x, y, 0.2 if cut else 0.15)
             for stop in stops:
@@ -573,10 +584,11 @@ def replica_units(devices, ring_rows):
     return units
 
 
+# Shielded bands, lowest first; per-stage nets are shielded too, so no stage couples to another
 SHIELDED = {
-    "gp_ring": re.compile(r"^O\d[PN]$"),
-    "gp_latch_ring": re.compile(r"^(CK\d+|QB?\d)$"),
-    "gp_replica_bias": re.compile(r"^$"),
+    "gp_ring": [r"^O\d[PN]$", r"^cs\d$"],
+    "gp_latch_ring": [r"^(CK\d+|QB?\d)$", r"^(sense|store)\d$"],
+    "gp_replica_bias": [],
 }
 
 
@@ -588,7 +600,8 @@ def build(cell, out):
         names = {re.sub(r"\d[a-z]?$", "", device.name.lower())[1:] for device in ring if INDEXED.match(device.name)}
         units = replica_units(devices, names | {name[:-1] for name in names})
     else:
-        units = stage_units(devices, [0, 1, 2, 3, 3, 2, 1, 0], "VSS", "VDD", SHIELDED[cell].match)
+        channel = Channel([], SHIELDED[cell], "VSS")
+        units = stage_units(devices, [0, 1, 2, 3, 3, 2, 1, 0], "VSS", "VDD", lambda net: any(group.match(net) for group in channel.groups[:1]))
 
     # Place the units side by side
     risers, x, top = [], 0.0, 0.0
@@ -606,7 +619,7 @@ def build(cell, out):
     missing = [port for port in ports if port not in nets]
     if missing:
         raise SystemExit(f"layout: {cell} ports with no device: {missing}")
-    channel = Channel(nets, SHIELDED[cell].match, "VSS")
+    channel = Channel(nets, SHIELDED[cell], "VSS")
     height = channel.draw(canvas, 0.0, width, top + 1.0, merge_risers(risers), ports)
     canvas.box("boundary", -1.0, -1.0, width + 1.0, height + 1.0)
 
