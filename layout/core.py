@@ -24,8 +24,9 @@ SD = 0.30               # source or drain length, licon centred 0.15 from the ou
 ENDCAP = 0.15
 STRAP_GAP = 0.10        # poly strap above the diffusion
 STRAP = 0.27
-COLUMN = 0.45           # riser pitch, a 0.28 riser and 0.17 of space
-RISER = 0.28
+COLUMN = 0.45           # riser pitch, a 0.28 via pad and 0.17 of space
+RISER = 0.28            # at a via; the wire between vias is narrower
+WIRE = 0.14
 TRACK = 0.34
 TRACK_PITCH = 0.64
 SHIELD_PITCH = 0.94     # a shielded track keeps 0.6 from its shields, which halves its side capacitance
@@ -35,6 +36,8 @@ ROW_GAP = 0.35
 WELL_MARGIN = 0.25
 WELL_GAP = 1.5          # extra space where a row changes well, n-wells of two nets 1.27 apart
 UNIT_GAP = 1.6          # keeps n-wells of two nets 1.27 apart
+LEFT = 0.6              # room left of a turned device for its source-drain join
+TURN = 3.0              # gates this long are turned, so a row stays narrow
 MIN_WIDTH = {"sky130_fd_pr__nfet_05v0_nvt": 1.0}
 
 
@@ -123,60 +126,127 @@ def contact_strip(canvas, x, y1, y2):
     return top - 0.085 - 0.075
 
 
+def contact_row(canvas, y, x1, x2):
+    """licon, li, mcon and met1 across the end of a turned device."""
+    cuts = spread(x1 + 0.065, x2 - 0.065, 0.17, 0.34)
+    for x in cuts:
+        canvas.square("licon", x, y, 0.17)
+    low, high = cuts[0] - 0.085 - 0.09, cuts[-1] + 0.085 + 0.09
+    canvas.box("li", low, y - 0.085, high, y + 0.085)
+    for x in spread(low, high, 0.17, 0.36):
+        canvas.square("mcon", x, y, 0.17)
+    return low, high
+
+
 class Mos:
-    """One finger, gate vertical, source left, drain right, gate pad right of the drain."""
+    """One finger of one orientation for every copy of a device.
+
+    Short devices have their gate pad right of the drain, longer ones over the middle of the
+    gate, and long ones are turned, source below and drain above, so a row stays narrow.
+    """
 
     def __init__(self, device, width, length):
         self.device, self.w, self.l = device, width, length
+        nets = mos_nets(device)
+        self.style = "turned" if length >= TURN else "centre" if length >= 0.6 else "side"
+        self.joins = {key for key, same in (("d", nets["d"] == nets["s"]), ("g", nets["g"] == nets["d"])) if same}
 
     def columns(self, x0):
+        if self.style == "turned":
+            xs = x0 + LEFT + self.w / 2
+            xd = xs + COLUMN
+            return {"s": xs, "d": xd, "g": max(xd + COLUMN, x0 + LEFT + self.w + 0.33)}
         xs = x0 + 0.15
         xd = x0 + SD + self.l + 0.15
-        return {"s": xs, "d": xd, "g": xd + COLUMN}
+        return {"s": xs, "d": xd, "g": xd + COLUMN if self.style == "side" else x0 + SD + self.l / 2}
 
     def risers(self, x0):
         """Columns that carry a riser, by net; a drain joined to its source or gate has none."""
         nets, columns = mos_nets(self.device), self.columns(x0)
-        keys = ["s"] + (["d"] if nets["d"] != nets["s"] else []) + (["g"] if nets["g"] != nets["d"] else [])
+        keys = ["s"] + (["d"] if "d" not in self.joins else []) + (["g"] if "g" not in self.joins else [])
         return [(columns[key], nets[key]) for key in keys]
 
     def pitch(self):
-        return 2 * SD + self.l + COLUMN + 0.30
+        if self.style == "turned":
+            return self.columns(0.0)["g"] + 0.6
+        return 2 * SD + self.l + (COLUMN + 0.30 if self.style == "side" else 0.30)
+
+    def diffusion(self):
+        return 2 * SD + self.l if self.style == "turned" else self.w
 
     def height(self):
+        if self.style == "turned":
+            return 2 * SD + self.l + 0.05
+        if self.style == "centre":
+            return self.w + 0.33 + 0.16 + (0.66 if "d" in self.joins else 0.0)
         return self.w + STRAP_GAP + STRAP + 0.03
 
+    def pad(self, canvas, x, y):
+        canvas.square("licon", x, y, 0.17)
+        canvas.square("npc", x, y, 0.37)
+        canvas.box("li", x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+        canvas.square("mcon", x, y, 0.17)
+        canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
     def draw(self, canvas, x0, y0):
+        if self.style == "turned":
+            return self.draw_turned(canvas, x0, y0)
         w, l = self.w, self.l
         x1 = x0 + 2 * SD + l
         canvas.box("diff", x0, y0, x1, y0 + w)
         columns = self.columns(x0)
-        yc = y0 + w + STRAP_GAP + STRAP / 2
-        canvas.box("poly", x0 + SD, y0 - ENDCAP, x0 + SD + l, y0 + w + STRAP_GAP + STRAP)
-        canvas.box("poly", x0 + SD, y0 + w + STRAP_GAP, columns["g"] + 0.165, y0 + w + STRAP_GAP + STRAP)
-        canvas.square("licon", columns["g"], yc, 0.17)
-        canvas.square("npc", columns["g"], yc, 0.37)
-        canvas.box("li", columns["g"] - 0.085, yc - 0.175, columns["g"] + 0.085, yc + 0.175)
-        canvas.square("mcon", columns["g"], yc, 0.17)
-        canvas.box("met1", columns["g"] - 0.13, yc - 0.16, columns["g"] + 0.13, yc + 0.16)
+        if self.style == "side":
+            yc = y0 + w + STRAP_GAP + STRAP / 2
+            canvas.box("poly", x0 + SD, y0 - ENDCAP, x0 + SD + l, y0 + w + STRAP_GAP + STRAP)
+            canvas.box("poly", x0 + SD, y0 + w + STRAP_GAP, columns["g"] + 0.165, y0 + w + STRAP_GAP + STRAP)
+        else:
+            # Keep the pad's licon 0.235 clear of p diffusion
+            yc = y0 + w + 0.33
+            canvas.box("poly", x0 + SD, y0 - ENDCAP, x0 + SD + l, yc + 0.135)
+        self.pad(canvas, columns["g"], yc)
         vias = {"g": yc}
         for key in ("s", "d"):
             vias[key] = contact_strip(canvas, columns[key], y0, y0 + w)
         if "lvt" in self.device.model:
             canvas.box("lvtn", x0 - 0.18, y0 - 0.18 - ENDCAP, x1 + 0.18, y0 + w + 0.18)
 
-        # Join terminals of one net over the gate strap, so they share a riser
-        nets, joined = mos_nets(self.device), set()
-        if nets["d"] == nets["s"]:
-            canvas.box("met1", columns["s"] - 0.13, y0 + w - 0.2, columns["s"] + 0.13, yc + 0.16)
+        # Join terminals of one net in met1, so they share a riser
+        if "d" in self.joins:
+            bar = yc if self.style == "side" else yc + 0.5
+            canvas.box("met1", columns["s"] - 0.13, y0 + w - 0.2, columns["s"] + 0.13, bar + 0.16)
+            canvas.box("met1", columns["d"] - 0.13, y0 + w - 0.2, columns["d"] + 0.13, bar + 0.16)
+            canvas.box("met1", columns["s"] - 0.13, bar - 0.16, columns["d"] + 0.13, bar + 0.16)
+        if "g" in self.joins:
             canvas.box("met1", columns["d"] - 0.13, y0 + w - 0.2, columns["d"] + 0.13, yc + 0.16)
-            canvas.box("met1", columns["s"] - 0.13, yc - 0.16, columns["d"] + 0.13, yc + 0.16)
-            joined.add("d")
-        if nets["d"] == nets["g"]:
-            canvas.box("met1", columns["d"] - 0.13, y0 + w - 0.2, columns["d"] + 0.13, yc + 0.16)
-            canvas.box("met1", columns["d"] - 0.13, yc - 0.16, columns["g"] + 0.13, yc + 0.16)
-            joined.add("g")
-        return {key: (columns[key], vias[key]) for key in columns if key not in joined}
+            canvas.box("met1", min(columns["d"], columns["g"]) - 0.13, yc - 0.16, max(columns["d"], columns["g"]) + 0.13, yc + 0.16)
+        return {key: (columns[key], vias[key]) for key in columns if key not in self.joins}
+
+    def draw_turned(self, canvas, x0, y0):
+        w, l = self.w, self.l
+        columns = self.columns(x0)
+        x0 += LEFT
+        top = y0 + 2 * SD + l
+        canvas.box("diff", x0, y0, x0 + w, top)
+        gate = y0 + SD + l / 2
+        canvas.box("poly", x0 - ENDCAP, y0 + SD, columns["g"] + 0.165, y0 + SD + l)
+        self.pad(canvas, columns["g"], gate)
+        ys, yd = y0 + 0.15, top - 0.15
+        for y, key in ((ys, "s"), (yd, "d")):
+            low, high = contact_row(canvas, y, x0, x0 + w)
+            canvas.box("met1", min(low - 0.06, columns[key] - 0.13), y - 0.16, max(high + 0.06, columns[key] + 0.13), y + 0.16)
+        if "lvt" in self.device.model:
+            canvas.box("lvtn", x0 - 0.18 - ENDCAP, y0 - 0.18, x0 + w + 0.18, top + 0.18)
+
+        # Join the ends on the left, and the drain to the pad on the right
+        if "d" in self.joins:
+            canvas.box("met1", x0 - 0.56, ys - 0.16, x0 - 0.30, yd + 0.16)
+            canvas.box("met1", x0 - 0.56, ys - 0.16, x0 + 0.1, ys + 0.16)
+            canvas.box("met1", x0 - 0.56, yd - 0.16, x0 + 0.1, yd + 0.16)
+        if "g" in self.joins:
+            canvas.box("met1", columns["d"] - 0.13, gate - 0.16, columns["d"] + 0.13, yd + 0.16)
+            canvas.box("met1", columns["d"] - 0.13, gate - 0.16, columns["g"] + 0.13, gate + 0.16)
+        vias = {"s": ys, "d": yd, "g": gate}
+        return {key: (columns[key], vias[key]) for key in columns if key not in self.joins}
 
 
 def split(device):
@@ -298,7 +368,7 @@ class Unit:
             risers.append((bulk, tap_columns[bulk], ytap + TAP_HEIGHT / 2))
             tap_implant, device_implant = ("nsdm", "psdm") if pmos else ("psdm", "nsdm")
             canvas.box(tap_implant, x0, ytap - 0.125, x1, middle)
-            canvas.box(device_implant, x0, middle, x1, ydev + max(part.w for part in row.parts) + 0.13)
+            canvas.box(device_implant, x0, middle, x1, ydev + max(part.diffusion() for part in row.parts) + 0.13)
             if pmos:
                 wells.append((bulk, ytap - WELL_MARGIN, top + WELL_MARGIN))
             for part, x in spots:
@@ -360,7 +430,11 @@ class Channel:
             # Run every riser of a shielded net to the top of its band, so each of them crosses the same tracks
             if self.shielded(net):
                 top = tops[self.band[net]]
-            canvas.box("met2", x - RISER / 2, y - (0.1 if cut else 0.075) - 0.085, x + RISER / 2, top + 0.1 + 0.085)
+            bottom = y - (0.1 if cut else 0.075) - 0.085
+            canvas.box("met2", x - RISER / 2, bottom, x + RISER / 2, bottom + 0.5)
+            canvas.box("met2", x - WIRE / 2, bottom, x + WIRE / 2, top + 0.1 + 0.085)
+            for stop in stops:
+                canvas.box("met2", x - RISER / 2, stop - 0.185, x + RISER / 2, stop + 0.185)
             canvas.square(cut[0] if cut else "via", x, y, 0.2 if cut else 0.15)
             for stop in stops:
                 canvas.square("via2", x, stop, 0.2)
@@ -428,10 +502,12 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
     def sort_rows(rows):
         rows = [row for row in rows if row.parts]
 
-        # Keep rows that touch a shielded net next to the tracks, each well group together
+        # Keep rows that touch a shielded net next to the tracks, each well group together, and
+        # the tallest rows lowest, so that few risers cross them
         near = lambda row: any(shielded(net) for part in row.parts for net in getattr(part.device, "like", part.device).nets)
         kind = lambda row: (spacing_kind(row.parts[0].device)[0], spacing_kind(row.parts[0].device)[1] != "VDD")
-        return sorted(rows, key=lambda row: (near(row), kind(row), row.key))
+        tall = lambda row: -max(part.height() for part in row.parts)
+        return sorted(rows, key=lambda row: (near(row), kind(row), tall(row), row.key))
 
     def dummy(rows):
         copies = []
