@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks cases clean
+.PHONY: test unit signoff sim blocks cases clean layout picture
 
 test: unit signoff
 
@@ -16,10 +16,19 @@ unit:
 	@python3 -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-# Run sign-off on every configuration
-signoff:
+# Run sign-off on every configuration, on the drawn core as built from its script
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"; cat signoff/pending
+
+# Draw the core cells into build/gds; the klayout module may live outside the test environment
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
+layout:
+	$(LAYOUT_PYTHON) layout/core.py
+
+# Picture the drawn ring for the documents
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py gp_ring --out doc/gp_ring.png
 
 # Run the macro at typical and plot its phases
 sim:
