@@ -61,9 +61,12 @@ class Device:
         return float(self.params[key]) if key in self.params else default
 
 
+CELLS = ROOT / "cells"
+
+
 def read_cell(cell):
     """Ports and devices of one subcircuit file."""
-    text = (ROOT / "cells" / f"{cell}.sp").read_text()
+    text = (CELLS / f"{cell}.sp").read_text()
     lines, joined = text.splitlines(), []
     for line in lines:
         line = line.split("$")[0].rstrip()
@@ -207,7 +210,7 @@ class Mos:
         vias = {"g": yc}
         for key in ("s", "d"):
             vias[key] = contact_strip(canvas, columns[key], y0, y0 + w)
-        if "lvt" in self.device.model:
+        if "lvt" in self.device.model or "nvt" in self.device.model:
             canvas.box("lvtn", x0 - 0.18, y0 - 0.18 - ENDCAP, x1 + 0.18, y0 + w + 0.18)
 
         # Join terminals of one net in met1, so they share a riser
@@ -234,7 +237,7 @@ class Mos:
         for y, key in ((ys, "s"), (yd, "d")):
             low, high = contact_row(canvas, y, x0, x0 + w)
             canvas.box("met1", min(low - 0.06, columns[key] - 0.13), y - 0.16, max(high + 0.06, columns[key] + 0.13), y + 0.16)
-        if "lvt" in self.device.model:
+        if "lvt" in self.device.model or "nvt" in self.device.model:
             canvas.box("lvtn", x0 - 0.18 - ENDCAP, y0 - 0.18, x0 + w + 0.18, top + 0.18)
 
         # Join the ends on the left, and the drain to the pad on the right
@@ -267,7 +270,11 @@ class Dummy(Device):
 def spacing_kind(device):
     """Rows keep the spacing of the device that a dummy copies, so a dummy unit matches its neighbours."""
     device = getattr(device, "like", device)
-    return device.pmos, mos_nets(device)["b"]
+    return device.pmos, mos_nets(device)["b"], thick(device)
+
+
+def thick(device):
+    return "05v0" in device.model or "g5v0" in device.model
 
 
 class Row:
@@ -352,7 +359,7 @@ class Unit:
         x1 = right + 0.2
 
         # Draw each row with its tap strip
-        wells = []
+        wells, oxide = [], []
         for row, _, ytap, spots in placed:
             pmos, bulk = row.parts[0].device.pmos, mos_nets(row.parts[0].device)["b"]
             ydev = ytap + TAP_HEIGHT + TAP_GAP
@@ -371,11 +378,23 @@ class Unit:
             canvas.box(device_implant, x0, middle, x1, ydev + max(part.diffusion() for part in row.parts) + 0.13)
             if pmos:
                 wells.append((bulk, ytap - WELL_MARGIN, top + WELL_MARGIN))
+            if thick(row.parts[0].device):
+                oxide.append([ytap - 0.2, top + 0.2])
             for part, x in spots:
                 pins = part.draw(canvas, x, ydev)
                 nets = mos_nets(part.device)
                 for key, (x, y) in pins.items():
                     risers.append((nets[key], x, y))
+
+        # Cover consecutive thick-oxide rows with one hvi
+        joined = []
+        for low, high in oxide:
+            if joined and low - joined[-1][1] < 2 * WELL_GAP:
+                joined[-1][1] = high
+            else:
+                joined.append([low, high])
+        for low, high in joined:
+            canvas.box("hvi", x0 - 0.1, low, x1 + 0.1, high)
 
         # Merge the wells of consecutive rows on one net
         merged = []
@@ -505,7 +524,7 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
         # Keep rows that touch a shielded net next to the tracks, each well group together, and
         # the tallest rows lowest, so that few risers cross them
         near = lambda row: any(shielded(net) for part in row.parts for net in getattr(part.device, "like", part.device).nets)
-        kind = lambda row: (spacing_kind(row.parts[0].device)[0], spacing_kind(row.parts[0].device)[1] != "VDD")
+        kind = lambda row: (spacing_kind(row.parts[0].device)[0], spacing_kind(row.parts[0].device)[1] != "VDD", spacing_kind(row.parts[0].device)[2])
         tall = lambda row: -max(part.height() for part in row.parts)
         return sorted(rows, key=lambda row: (near(row), kind(row), tall(row), row.key))
 
@@ -662,8 +681,8 @@ def replica_units(devices, ring_rows):
 
 # Shielded bands, lowest first; per-stage nets are shielded too, so no stage couples to another
 SHIELDED = {
-    "gp_ring": [r"^O\d[PN]$", r"^cs\d$"],
-    "gp_latch_ring": [r"^(CK\d+|QB?\d)$", r"^(sense|store)\d$"],
+    "gp_ring": [r"^O\d[PN]$", r"^[a-z]+\d[pn]?$"],
+    "gp_latch_ring": [r"^(CK\d+|QB?\d)$", r"^[a-z]+\d[ab]?$"],
     "gp_replica_bias": [],
 }
 
@@ -708,7 +727,10 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the gotphase core cells")
     parser.add_argument("cells", nargs="*", default=["gp_latch_ring", "gp_ring", "gp_replica_bias"])
     parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    parser.add_argument("--cells", dest="folder", default=str(ROOT / "cells"), help="folder of the subcircuit files")
     args = parser.parse_args()
+    global CELLS
+    CELLS = pathlib.Path(args.folder)
     for cell in args.cells:
         build(cell, pathlib.Path(args.out) / f"{cell}.gds")
 
