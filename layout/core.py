@@ -278,8 +278,17 @@ def thick(device):
 
 
 class Row:
-    def __init__(self, key, parts):
-        self.key, self.parts = key, parts
+    """Devices side by side; a row with no parts keeps the place of one that its twin sub-unit holds."""
+
+    def __init__(self, key, parts, ghost=None):
+        self.key, self.parts, self.ghost = key, parts, ghost
+
+    @property
+    def sample(self):
+        return self.parts[0] if self.parts else self.ghost
+
+    def height(self):
+        return max(part.height() for part in (self.parts or [self.ghost]))
 
 
 def mos_nets(device):
@@ -329,6 +338,8 @@ class Unit:
     def build(self, canvas, x0, y0, risers, supply):
         taps = []
         for row in self.rows:
+            if not row.parts:
+                continue
             net = mos_nets(row.parts[0].device)["b"]
             if net not in taps:
                 taps.append(net)
@@ -337,7 +348,7 @@ class Unit:
         start = x0 + 0.3 + len(taps) * COLUMN + 0.3
         # Place the widest rows first, so narrow devices fill the columns between their terminals
         spots_of, right = {}, start
-        for row in sorted(self.rows, key=lambda row: -sum(part.pitch() for part in row.parts)):
+        for row in sorted((row for row in self.rows if row.parts), key=lambda row: -sum(part.pitch() for part in row.parts)):
             cursor, spots = start, []
             for part in row.parts:
                 x = place(part, cursor, used)
@@ -350,12 +361,13 @@ class Unit:
         # Stack the rows
         placed, y, previous = [], y0, None
         for row in self.rows:
-            kind = spacing_kind(row.parts[0].device)
+            kind = spacing_kind(row.sample.device)
             if previous is not None and kind != previous:
                 y += WELL_GAP
             previous = kind
-            placed.append((row, kind, y, spots_of[id(row)]))
-            y += TAP_HEIGHT + TAP_GAP + max(part.height() for part in row.parts) + ROW_GAP
+            if row.parts:
+                placed.append((row, kind, y, spots_of[id(row)]))
+            y += TAP_HEIGHT + TAP_GAP + row.height() + ROW_GAP
         x1 = right + 0.2
 
         # Draw each row with its tap strip
@@ -405,6 +417,7 @@ class Unit:
                 merged.append([net, low, high])
         for net, low, high in merged:
             canvas.box("nwell", x0 - 0.15, low, x1 + 0.15, high)
+        self.wells, self.oxide = [tuple(well) for well in merged], [tuple(band) for band in joined]
         return x1, y
 
 
@@ -516,16 +529,18 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
                 rows.append(Row(name, [found[half]]))
             elif len(found) == 1 and half == (0 if key[-1:] in ("a", "p", "") else 1):
                 rows.append(Row(name, [found[0]]))
+            elif len(found) == 1:
+                rows.append(Row(name, [], found[0]))
         return rows
 
     def sort_rows(rows):
-        rows = [row for row in rows if row.parts]
+        rows = [row for row in rows if row.parts or row.ghost]
 
         # Keep rows that touch a shielded net next to the tracks, each well group together, and
         # the tallest rows lowest, so that few risers cross them
-        near = lambda row: any(shielded(net) for part in row.parts for net in getattr(part.device, "like", part.device).nets)
-        kind = lambda row: (spacing_kind(row.parts[0].device)[0], spacing_kind(row.parts[0].device)[1] != "VDD", spacing_kind(row.parts[0].device)[2])
-        tall = lambda row: -max(part.height() for part in row.parts)
+        near = lambda row: any(shielded(net) for part in row.parts or [row.ghost] for net in getattr(part.device, "like", part.device).nets)
+        kind = lambda row: (spacing_kind(row.sample.device)[0], spacing_kind(row.sample.device)[1] != "VDD", spacing_kind(row.sample.device)[2])
+        tall = lambda row: -row.height()
         return sorted(rows, key=lambda row: (near(row), kind(row), tall(row), row.key))
 
     def dummy(rows):
@@ -535,7 +550,7 @@ def stage_units(devices, order, tie_n, tie_p, shielded):
             for part in row.parts:
                 tie = tie_p if part.device.pmos else tie_n
                 parts.append(Mos(Dummy(part.device, tie), part.w, part.l))
-            copies.append(Row(row.key, parts))
+            copies.append(Row(row.key, parts, row.ghost))
         return copies
 
     units, first = [], None
@@ -687,6 +702,20 @@ SHIELDED = {
 }
 
 
+def gap(left, right):
+    """Space between two units: n-wells 1.27 apart, hvi 0.7, else implants 0.38."""
+    overlap = lambda a, b: a[0] < b[1] and b[0] < a[1]
+    wells = lambda unit: getattr(unit, "wells", [])
+    if any(overlap(a[1:], b[1:]) for a in wells(left) for b in wells(right)):
+        return UNIT_GAP
+    oxide = lambda unit: getattr(unit, "oxide", [])
+    if any(overlap(a, b[1:]) for a in oxide(left) for b in wells(right)) or any(overlap(a[1:], b) for a in wells(left) for b in oxide(right)):
+        return UNIT_GAP
+    if any(overlap(a, b) for a in oxide(left) for b in oxide(right)):
+        return 1.0
+    return 0.7
+
+
 def build(cell, out):
     ports, devices = read_cell(cell)
     canvas = Canvas(cell)
@@ -698,12 +727,15 @@ def build(cell, out):
         channel = Channel([], SHIELDED[cell], "VSS")
         units = stage_units(devices, [0, 1, 2, 3, 3, 2, 1, 0], "VSS", "VDD", lambda net: any(group.match(net) for group in channel.groups[:1]))
 
-    # Place the units side by side
-    risers, x, top = [], 0.0, 0.0
+    # Place the units side by side, as close as their wells and thick oxide allow
+    risers, x, top, previous = [], 0.0, 0.0, None
     for unit in units:
+        if previous is not None:
+            unit.build(Canvas("scratch"), 0.0, 0.0, [], "VSS")
+            x += gap(previous, unit)
         x1, y1 = unit.build(canvas, x, 0.0, risers, "VSS")
-        x, top = x1 + UNIT_GAP, max(top, y1)
-    width = x - UNIT_GAP
+        x, top, previous = x1, max(top, y1), unit
+    width = x
 
     # Run every net as a track over the rows
     nets = []
