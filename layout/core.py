@@ -574,10 +574,10 @@ class Resistor:
 
     Each segment adds a head and 0.247 um of effective length in the kit's model. The drawn
     body is shortened by 1.136 um for every extra segment to keep the value, but by no more
-    than 0.8%, inside what LVS accepts.
+    than 0.9%, inside what LVS accepts.
     """
 
-    SEGMENT = 60.0
+    SEGMENT = 70.0
     PITCH = 1.6
     HEAD = 2.08
 
@@ -585,7 +585,7 @@ class Resistor:
         self.device = device
         self.w, self.l = device.value("w"), device.value("l")
         self.count = max(1, math.ceil(self.l / self.SEGMENT))
-        self.body = snap(max(self.l - 1.136 * (self.count - 1), 0.992 * self.l) / self.count)
+        self.body = snap(max(self.l - 1.136 * (self.count - 1), 0.991 * self.l) / self.count)
 
     def build(self, canvas, x0, y0, risers, supply):
         w, half = self.w, self.w / 2
