@@ -335,7 +335,7 @@ class Unit:
     def __init__(self, label, rows):
         self.label, self.rows = label, rows
 
-    def build(self, canvas, x0, y0, risers, supply):
+    def build(self, canvas, x0, y0, risers):
         taps = []
         for row in self.rows:
             if not row.parts:
@@ -346,6 +346,7 @@ class Unit:
         tap_columns = {net: x0 + 0.3 + n * COLUMN for n, net in enumerate(taps)}
         used = [(x, net) for net, x in tap_columns.items()]
         start = x0 + 0.3 + len(taps) * COLUMN + 0.3
+
         # Place the widest rows first, so narrow devices fill the columns between their terminals
         spots_of, right = {}, start
         for row in sorted((row for row in self.rows if row.parts), key=lambda row: -sum(part.pitch() for part in row.parts)):
@@ -478,7 +479,7 @@ class Channel:
 
 
 def merge_risers(risers):
-    """One riser a column, starting at its lowest via; a column that serves two nets is a fault."""
+    """Risers grouped by column; a column that serves two nets is a fault in the placement."""
     columns = {}
     for net, x, y, *cut in risers:
         key = round(x, 3)
@@ -587,7 +588,7 @@ class Resistor:
         self.count = max(1, math.ceil(self.l / self.SEGMENT))
         self.body = snap(max(self.l - 1.136 * (self.count - 1), 0.991 * self.l) / self.count)
 
-    def build(self, canvas, x0, y0, risers, supply):
+    def build(self, canvas, x0, y0, risers):
         w, half = self.w, self.w / 2
         xs = [x0 + 0.9 + n * self.PITCH for n in range(self.count)]
         low, high = y0 + 0.3, y0 + 0.3 + 2 * self.HEAD + self.body
@@ -626,7 +627,7 @@ class Capacitor:
         self.device = device
         self.w, self.l = device.value("w"), device.value("l")
 
-    def build(self, canvas, x0, y0, risers, supply):
+    def build(self, canvas, x0, y0, risers):
         top_net, bottom_net = self.device.nets[0], self.device.nets[1]
         island = (x0 + 0.2, y0 + 0.6)
         left, bottom = x0 + 0.2 + 1.0 + 1.6, y0 + 0.6
@@ -731,9 +732,9 @@ def build(cell, out):
     risers, x, top, previous = [], 0.0, 0.0, None
     for unit in units:
         if previous is not None:
-            unit.build(Canvas("scratch"), 0.0, 0.0, [], "VSS")
+            unit.build(Canvas("scratch"), 0.0, 0.0, [])
             x += gap(previous, unit)
-        x1, y1 = unit.build(canvas, x, 0.0, risers, "VSS")
+        x1, y1 = unit.build(canvas, x, 0.0, risers)
         x, top, previous = x1, max(top, y1), unit
     width = x
 
