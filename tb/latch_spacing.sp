@@ -1,6 +1,5 @@
 latch_spacing: output spacing of gp_latch_ring from ideal quadrature clocks
 .include cells/gp_latch_ring.sp
-.include cells/gp_buffer.sp
 
 * Feed the supplies
 vdd vdd 0 {vdd}

@@ -1,7 +1,5 @@
 replica_regulation: VREP against VREF for gp_replica_bias driving the ring, code 16
-.include cells/gp_bias.sp
 .include cells/gp_replica_bias.sp
-.include cells/gp_ring.sp
 
 * Feed the supply
 vdd vdd 0 {vdd}

@@ -1,8 +1,5 @@
 ring_quadrature: O0 to O2 quadrature of gp_ring under its bias and converters, code 16
-.include cells/gp_bias.sp
-.include cells/gp_replica_bias.sp
 .include cells/gp_ring.sp
-.include cells/gp_d2s.sp
 
 * Feed the supply
 vdd vdd 0 {vdd}
