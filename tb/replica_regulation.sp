@@ -43,7 +43,7 @@ co3n o3n 0 100f
 
 .control
 set num_threads=1
-save vrep isw vbl rdy
+save vrep isw vbl rdy vdd
 echo "replica_regulation: transient to 3 us"
 tran 0.5n 3u
 let valid = 1
@@ -53,8 +53,9 @@ meas tran vref_avg avg v(isw) from=2.5u to=3u
 meas tran vrep_avg avg v(vrep) from=2.5u to=3u
 meas tran vbl_avg avg v(vbl) from=2.5u to=3u
 meas tran rdy_min min v(rdy) from=2.5u to=3u
+let vhalf = v(vdd)[0]/2
 let trdy = -1
-meas tran trdy when v(rdy)=0.9 rise=1
+meas tran trdy when v(rdy)=$&vhalf rise=1
 if trdy < 0
   let valid = 0
 end
@@ -62,8 +63,8 @@ end
 * Report figures only from complete measurements
 if valid > 0
   let regulation_error_mv = 1000*abs(vrep_avg - vref_avg)
-  let rdy_us = 1e6*(trdy - 100n)
-  print regulation_error_mv vref_avg vrep_avg vbl_avg rdy_us rdy_min
+  let ready_us = 1e6*(trdy - 100n)
+  print regulation_error_mv ready_us vref_avg vrep_avg vbl_avg rdy_min
 else
   echo "replica_regulation: RDY never rose, no figures"
 end
