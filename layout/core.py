@@ -695,11 +695,12 @@ def replica_units(devices, ring_rows):
     return units
 
 
-# Shielded bands, lowest first; per-stage nets are shielded too, so no stage couples to another
+# Shielded bands, lowest first; per-stage nets are shielded too, so no stage couples to another,
+# and the replica's analog nets are kept from its enable and ready lines
 SHIELDED = {
     "gp_ring": [r"^O\d[PN]$", r"^[a-z]+\d[pn]?$"],
     "gp_latch_ring": [r"^(CK\d+|QB?\d)$", r"^[a-z]+\d[ab]?$"],
-    "gp_replica_bias": [],
+    "gp_replica_bias": [r"^(VBL|VREP|VFB|ISW|VBT|VBP|vx|vz|mir|cso|csr)$"],
 }
 
 
