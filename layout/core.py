@@ -84,6 +84,8 @@ def read_cell(cell):
         elif inside and words[0][0].lower() == "x":
             params = dict(word.split("=", 1) for word in words if "=" in word)
             plain = [word for word in words[1:] if "=" not in word]
+            if any(float(params.get(key, 1)) != 1 for key in ("m", "nf")):
+                raise SystemExit(f"layout: {words[0]} in {cell} has m or nf, which the script does not draw; write separate instances")
             devices.append(Device(words[0], plain[:-1], plain[-1], params))
     if ports is None:
         raise SystemExit(f"layout: no subcircuit {cell} in cells/{cell}.sp")
@@ -600,8 +602,8 @@ class Resistor:
                 canvas.box("licon", x - 0.095, a, x + 0.095, b)
                 canvas.box("li", x - half, a - 0.08, x + half, b + 0.08)
                 for y in spread(a, b, 0.17, 0.36):
-                    canvas.square("mcon", x - 0.18, y, 0.17)
-                    canvas.square("mcon", x + 0.18, y, 0.17)
+                    for dx in spread(-half, half, 0.17, 0.36):
+                        canvas.square("mcon", x + dx, y, 0.17)
                 canvas.box("met1", x - 0.295, a - 0.055, x + 0.295, b + 0.05)
                 heads[n, end] = (x, (a + b) / 2, a, b)
         canvas.box("npc", xs[0] - 0.44, low - 0.095, xs[-1] + 0.44, high + 0.095)
