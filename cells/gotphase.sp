@@ -11,14 +11,14 @@ cvbp VBP VSS 20f
 cisw ISW VSS 5f
 crdy RDY VSS 5f
 cenb ENB VSS 10f
-co0p O0P VSS 5f
-co0n O0N VSS 5f
-co1p O1P VSS 5f
-co1n O1N VSS 5f
-co2p O2P VSS 5f
-co2n O2N VSS 5f
-co3p O3P VSS 5f
-co3n O3N VSS 5f
+co0p O0P VSS 20f
+co0n O0N VSS 20f
+co1p O1P VSS 20f
+co1n O1N VSS 20f
+co2p O2P VSS 20f
+co2n O2N VSS 20f
+co3p O3P VSS 20f
+co3n O3N VSS 20f
 .ends gp_oscillator
 
 * Macro

@@ -48,14 +48,14 @@ cck0 ck0 0 10f
 cck90 ck90 0 10f
 cck180 ck180 0 10f
 cck270 ck270 0 10f
-co0p o0p 0 5f
-co0n o0n 0 5f
-co1p o1p 0 5f
-co1n o1n 0 5f
-co2p o2p 0 5f
-co2n o2n 0 5f
-co3p o3p 0 5f
-co3n o3n 0 5f
+co0p o0p 0 20f
+co0n o0n 0 20f
+co1p o1p 0 20f
+co1n o1n 0 20f
+co2p o2p 0 20f
+co2n o2n 0 20f
+co3p o3p 0 20f
+co3n o3n 0 20f
 cvbl vbl 0 10f
 crdy rdy 0 5f
 
