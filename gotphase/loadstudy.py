@@ -133,7 +133,7 @@ xosc vdd 0 iref en trim4 trim3 trim2 trim1 trim0 enb vbp vbl rdy o0p o0n o1p o1n
 {converter_lines}
 .control
 set num_threads=1
-save v(o0p) v(o0n) v(vbl) v(rdy) v(xosc.xreplica.vx) v(xosc.isw) v(xosc.vrep)
+save v(o0p) v(o0n) v(vbl) v(rdy) v(xosc.xreplica.ota) v(xosc.xreplica.mirp) v(xosc.isw) v(xosc.vrep)
 tran 1n {STOP} 0 1n
 let tfirst = -1
 let tlast = -1
@@ -143,7 +143,8 @@ meas tran tlast when v(o0p)=v(o0n) rise={RING_PERIODS + 1} td={MEASURE_FROM}
 meas tran trdy when v(rdy)={half} rise=1
 meas tran vbl_v avg v(vbl) from={STOP - 0.3e-6} to={STOP}
 meas tran vblearly avg v(vbl) from={MEASURE_FROM - 0.3e-6} to={MEASURE_FROM}
-meas tran ota_v avg v(xosc.xreplica.vx) from={STOP - 0.3e-6} to={STOP}
+meas tran tail_v avg v(xosc.xreplica.ota) from={STOP - 0.3e-6} to={STOP}
+meas tran mirror_v avg v(xosc.xreplica.mirp) from={STOP - 0.3e-6} to={STOP}
 meas tran vref_v avg v(xosc.isw) from={STOP - 0.3e-6} to={STOP}
 meas tran vrep_v avg v(xosc.vrep) from={STOP - 0.3e-6} to={STOP}
 meas tran high_v max v(o0p) from={MEASURE_FROM} to={STOP}
@@ -157,7 +158,7 @@ if trdy > 0
   let rdy_us = (trdy - {ENABLE_AT}) * 1e6
 end
 let vbl_drift_mv = abs(vbl_v - vblearly) * 1000
-print fout_mhz rdy_us vbl_v vbl_drift_mv ota_v vref_v vrep_v high_v low_v
+print fout_mhz rdy_us vbl_v vbl_drift_mv tail_v mirror_v vref_v vrep_v high_v low_v
 .endc
 .end
 """
@@ -204,16 +205,16 @@ def drift_table(results, loads):
 
 
 def range_table(results, loads):
-    """OTA output, VBL and RDY at the extreme corners and codes."""
-    lines = ["| Load | Corner | Code | OTA output (V) | VBL (V) | VREP - VREF (mV) | RDY after enable (us) | fout (MHz) |",
-             "|---|---|---|---|---|---|---|---|"]
+    """OTA tail and mirror, VBL (the OTA output) and RDY at the extreme corners and codes."""
+    lines = ["| Load | Corner | Code | OTA tail (V) | OTA mirror (V) | VBL (V) | VREP - VREF (mV) | RDY after enable (us) | fout (MHz) |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for load in loads:
         for process, temp, vdd in RANGE_CORNERS:
             for code in RANGE_CODES:
                 value = results.get((load, process, temp, vdd, code, True))
                 corner = f"{process} {temp} C {vdd} V"
                 if value is None:
-                    lines.append(f"| {load} | {corner} | {code} | failed | | | | |")
+                    lines.append(f"| {load} | {corner} | {code} | failed | | | | | |")
                     continue
                 rdy = f"{value['rdy_us']:.2f}" if value["rdy_us"] > 0 else "never"
                 lines.append(f"| {load} | {corner} | {code} | {value['ota_v']:.3f} | {value['vbl_v']:.3f} | "

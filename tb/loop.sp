@@ -68,7 +68,7 @@ echo "loop: operating point"
 op
 let swing_error_mv = (v(vrep) - v(isw))*1000
 print swing_error_mv
-let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vdsat])
+let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__nfet_01v8[vdsat])
 print ota_tail_margin_v
 
 * Inject the series voltage
