@@ -27,8 +27,8 @@ xota3 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * that the native load needs over corners, codes and temperature.
 xfb mirp VFB ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 um2 for offset
 xref VBL ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfb
-xmirp mirp mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt keeps xfb saturated at ss_n40C_1v62
-xoutp VBL mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmirp
+xmirp mirp mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, keeps xfb saturated at ss_n40C_1v62 and VBL up to 1.45 V at 1.62 V
+xoutp VBL mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmirp
 xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole
 xzero VBL vz VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ about 47 kOhm, a zero near 3 MHz
 
@@ -40,12 +40,21 @@ xenp en ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xenn en ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpre det en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Sense VBL against VSS
+* The copy path below opens only once VBL has risen, which blocks the state at
+* enable in which VREF rises ahead of VREP. VBL is sensed from VSS because the
+* OTA tail sits only about 0.3 V under VBL at the lowest codes.
+xlref lvl VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a VBP unit
+xlvl lvl VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and strong, trips with VBL at about 0.4 V
+xprl lvl en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokp vok lvl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xokn vok lvl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * Detect a settled loop
 * A third input device on VREF shares the tail, and carries a third of it
-* only once VREP has come within a few tens of mV of VREF. The VBL device in
-* series blocks the state at enable in which VREF rises ahead of VREP.
+* only once VREP has come within a few tens of mV of VREF.
 xdref det VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a VBP unit
-xdvbl det VBL stk VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, passes the copy current once VBL is a few hundred mV above the tail
+xdvbl det vok stk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed once VBL has risen
 xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xref, trips at a quarter of its balanced current
 
 * Buffer RDY, small logic devices
