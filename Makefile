@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks cases clean
+.PHONY: test unit signoff sim blocks cases loadstudy clean
 
 test: unit signoff
 
@@ -30,6 +30,10 @@ sim:
 blocks:
 	@for bench in ring_gain d2s_levels latch_ring loop bias enable_low; do \
 	signoff sim signoff/gotphase.toml $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --out build/blocks/$$bench || exit 1; done
+
+# Compare ring loads over temperature and process, about 15 minutes
+loadstudy:
+	python3 -m gotphase.loadstudy --out build/loadstudy --jobs 3
 
 # Write the synthetic waveforms of the measurement tests
 cases:

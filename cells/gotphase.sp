@@ -11,6 +11,7 @@ cvbp VBP VSS 20f
 cisw ISW VSS 5f
 crdy RDY VSS 5f
 cenb ENB VSS 10f
+cvbl VBL VSS 20f
 co0p O0P VSS 20f
 co0n O0N VSS 20f
 co1p O1P VSS 20f
