@@ -15,7 +15,7 @@ xtail0 cs0 VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xinp0 O0N O3N cs0 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 27 um2 for matching, W/L kept for the tail headroom at 1.62 V
 xinn0 O0P O3P cs0 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.7 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xdioa0p O0P O0P ndio0p VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ native symmetric load, linear over the swing
-xdiob0p ndio0p O0P VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack keeps VBL within the follower range
+xdiob0p ndio0p O0P VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series stack keeps VBL inside the OTA output range
 xvbla0p O0P VBL nvbl0p VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xvblb0p nvbl0p VBL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap0p O0P VDD O0P VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the trim centre, channel inverted over the swing

@@ -217,7 +217,7 @@ def range_table(results, loads):
                     lines.append(f"| {load} | {corner} | {code} | failed | | | | | |")
                     continue
                 rdy = f"{value['rdy_us']:.2f}" if value["rdy_us"] > 0 else "never"
-                lines.append(f"| {load} | {corner} | {code} | {value['ota_v']:.3f} | {value['vbl_v']:.3f} | "
+                lines.append(f"| {load} | {corner} | {code} | {value['tail_v']:.3f} | {value['mirror_v']:.3f} | {value['vbl_v']:.3f} | "
                              f"{1000 * (value['vrep_v'] - value['vref_v']):.1f} | {rdy} | {value['fout_mhz']:.3f} |")
     return "\n".join(lines)
 
