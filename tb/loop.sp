@@ -48,16 +48,21 @@ cck0 ck0 0 10f
 cck90 ck90 0 10f
 cck180 ck180 0 10f
 cck270 ck270 0 10f
-co0p o0p 0 5f
-co0n o0n 0 5f
-co1p o1p 0 5f
-co1n o1n 0 5f
-co2p o2p 0 5f
-co2n o2n 0 5f
-co3p o3p 0 5f
-co3n o3n 0 5f
+co0p o0p 0 20f
+co0n o0n 0 20f
+co1p o1p 0 20f
+co1n o1n 0 20f
+co2p o2p 0 20f
+co2n o2n 0 20f
+co3p o3p 0 20f
+co3n o3n 0 20f
 cvbl vbl 0 10f
 crdy rdy 0 5f
+
+* Guide the operating point
+* Without a guess the solver falls back to a transient start at ss_n40C_1v62,
+* in which the bias never comes up and the loop has no gain.
+.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.73 v(vbl)=0.83 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
 
 .control
 set num_threads=1
@@ -68,7 +73,7 @@ echo "loop: operating point"
 op
 let swing_error_mv = (v(vrep) - v(isw))*1000
 print swing_error_mv
-let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__pfet_01v8[vdsat])
+let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__nfet_01v8[vdsat])
 print ota_tail_margin_v
 
 * Inject the series voltage
