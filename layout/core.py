@@ -393,7 +393,7 @@ class Unit:
             canvas.box(device_implant, x0, middle, x1, ydev + max(part.diffusion() for part in row.parts) + 0.13)
             if pmos:
                 wells.append((bulk, ytap - WELL_MARGIN, top + WELL_MARGIN))
-            if thick(row.parts[0].device):
+            if any(thick(part.device) for part in row.parts):
                 oxide.append([ytap - 0.2, top + 0.2])
             for part, x in spots:
                 pins = part.draw(canvas, x, ydev)
@@ -684,7 +684,7 @@ def replica_units(devices, ring_rows):
     rest = {}
     for device in devices:
         if device.mos and device.name not in taken:
-            rest.setdefault((device.pmos, mos_nets(device)["b"], "lvt" in device.model), []).append(device)
+            rest.setdefault((device.pmos, mos_nets(device)["b"], "lvt" in device.model, thick(device)), []).append(device)
     rows = []
     for key in sorted(rest):
         group = sorted(rest[key], key=lambda device: device.name)
