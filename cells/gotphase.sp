@@ -26,17 +26,19 @@ co3n O3N VSS 5f
 xosc VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBP VBL RDY O0P O0N O1P O1N O2P O2N O3P O3N gp_oscillator
 
 * Converters, one per clock phase
-xck0 VDD VSS VBP ENB O0P O0N CK0 gp_d2s
-xck90 VDD VSS VBP ENB O2P O2N CK90 gp_d2s
-xck180 VDD VSS VBP ENB O0N O0P CK180 gp_d2s
-xck270 VDD VSS VBP ENB O2N O2P CK270 gp_d2s
+* Every clock is held low until RDY, because the ring's outputs all sit at
+* VSS until the tails come up and would put every CK high at once.
+xck0 VDD VSS VBP RDY O0P O0N CK0 gp_d2s
+xck90 VDD VSS VBP RDY O2P O2N CK90 gp_d2s
+xck180 VDD VSS VBP RDY O0N O0P CK180 gp_d2s
+xck270 VDD VSS VBP RDY O2N O2P CK270 gp_d2s
 cck0 CK0 VSS 10f
 cck90 CK90 VSS 10f
 cck180 CK180 VSS 10f
 cck270 CK270 VSS 10f
 
 * Divider
-xlatches VDD VSS CK0 CK90 CK180 CK270 Q0 Q1 Q2 Q3 QB0 QB1 QB2 QB3 gp_latch_ring
+xlatches VDD VSS CK0 CK90 CK180 CK270 Q0 Q1 Q2 Q3 QB0 QB1 QB2 QB3 RDY gp_latch_ring
 cq0 Q0 VSS 10f
 cq1 Q1 VSS 10f
 cq2 Q2 VSS 10f

@@ -9,7 +9,7 @@ vddc vddc 0 {vdd}
 vddl vddl 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
-venb enb 0 0
+vrdy rdy 0 {vdd}
 ehalf half 0 vdd 0 0.5
 
 * bias diode in place of gp_bias
@@ -31,13 +31,13 @@ co2p o2p 0 5f
 co2n o2n 0 5f
 
 * converters
-xd2s0 vddc vss vbp enb o0p o0n ck0 gp_d2s
-xd2s90 vddc vss vbp enb o2p o2n ck90 gp_d2s
-xd2s180 vddc vss vbp enb o0n o0p ck180 gp_d2s
-xd2s270 vddc vss vbp enb o2n o2p ck270 gp_d2s
+xd2s0 vddc vss vbp rdy o0p o0n ck0 gp_d2s
+xd2s90 vddc vss vbp rdy o2p o2n ck90 gp_d2s
+xd2s180 vddc vss vbp rdy o0n o0p ck180 gp_d2s
+xd2s270 vddc vss vbp rdy o2n o2p ck270 gp_d2s
 
 * latch ring
-xlatch vddl vss ck0 ck90 ck180 ck270 q0 q1 q2 q3 qb0 qb1 qb2 qb3 gp_latch_ring
+xlatch vddl vss ck0 ck90 ck180 ck270 q0 q1 q2 q3 qb0 qb1 qb2 qb3 rdy gp_latch_ring
 
 * estimated wire loads
 cwck0 ck0 0 10f
