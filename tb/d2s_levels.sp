@@ -12,10 +12,8 @@ ibias vbp 0 1u
 xbias vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbiasoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enable after 0.3 us
-venb enb_src 0 pwl(0 {vdd} 0.3u {vdd} 0.305u 0)
+* enable and RDY together after 0.3 us
 ven en_src 0 pwl(0 0 0.3u 0 0.305u {vdd})
-renb enb_src enb 1k
 ren en_src en 1k
 
 * ring-like inputs, 8 MHz, 0 to 0.65 V, complementary
@@ -26,7 +24,7 @@ rinn inn_src inn 10k
 cinp inp 0 5f
 cinn inn 0 5f
 
-xdut vddc vss vbp enb inp inn ck gp_d2s
+xdut vddc vss vbp en inp inn ck gp_d2s
 
 * load: one sense foot and one store foot of the latch ring, plus wire
 xsensefoot vss ck vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
