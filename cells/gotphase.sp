@@ -11,15 +11,15 @@ cvbp VBP VSS 20f
 cisw ISW VSS 5f
 crdy RDY VSS 5f
 cenb ENB VSS 10f
-cvbl VBL VSS 20f
-co0p O0P VSS 20f
-co0n O0N VSS 20f
-co1p O1P VSS 20f
-co1n O1N VSS 20f
-co2p O2P VSS 20f
-co2n O2N VSS 20f
-co3p O3P VSS 20f
-co3n O3N VSS 20f
+cvbl VBL VSS 5f
+co0p O0P VSS 5f
+co0n O0N VSS 5f
+co1p O1P VSS 5f
+co1n O1N VSS 5f
+co2p O2P VSS 5f
+co2n O2N VSS 5f
+co3p O3P VSS 5f
+co3n O3N VSS 5f
 .ends gp_oscillator
 
 * Macro
@@ -33,21 +33,21 @@ xck0 VDD VSS VBP RDY O0P O0N CK0 gp_d2s
 xck90 VDD VSS VBP RDY O2P O2N CK90 gp_d2s
 xck180 VDD VSS VBP RDY O0N O0P CK180 gp_d2s
 xck270 VDD VSS VBP RDY O2N O2P CK270 gp_d2s
-cck0 CK0 VSS 10f
-cck90 CK90 VSS 10f
-cck180 CK180 VSS 10f
-cck270 CK270 VSS 10f
+cck0 CK0 VSS 5f
+cck90 CK90 VSS 5f
+cck180 CK180 VSS 5f
+cck270 CK270 VSS 5f
 
 * Divider
 xlatches VDD VSS CK0 CK90 CK180 CK270 Q0 Q1 Q2 Q3 QB0 QB1 QB2 QB3 RDY gp_latch_ring
-cq0 Q0 VSS 10f
-cq1 Q1 VSS 10f
-cq2 Q2 VSS 10f
-cq3 Q3 VSS 10f
-cqb0 QB0 VSS 10f
-cqb1 QB1 VSS 10f
-cqb2 QB2 VSS 10f
-cqb3 QB3 VSS 10f
+cq0 Q0 VSS 5f
+cq1 Q1 VSS 5f
+cq2 Q2 VSS 5f
+cq3 Q3 VSS 5f
+cqb0 QB0 VSS 5f
+cqb1 QB1 VSS 5f
+cqb2 QB2 VSS 5f
+cqb3 QB3 VSS 5f
 
 * Phase buffers
 xbuf0 VDD VSS Q0 PH0 gp_buffer
