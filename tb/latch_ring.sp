@@ -90,7 +90,8 @@ if tstart < 0
   let valid = 0
 end
 
-* step through four output cycles
+* Step through four output cycles. Each search for the next rise starts
+* 10 ns after the last one, so it never finds the same crossing again.
 let smin = 1000
 let smax = -1000
 let s01 = 0
@@ -98,7 +99,8 @@ let cycle = 0
 let t0 = tstart
 while (cycle < 4) & (valid > 0)
   let tnext = -1
-  meas tran tnext when v(ph0)=$&vmid rise=1 from=$&t0
+  let tguard = t0 + 10n
+  meas tran tnext when v(ph0)=$&vmid rise=1 from=$&tguard
   if tnext < 0
     let valid = 0
     break
@@ -116,7 +118,8 @@ while (cycle < 4) & (valid > 0)
         let tr = tprev
       end
       let tafter = tnext
-      meas tran tafter when v($node)=$&vmid rise=1 from=$&tr
+      let tguard = tr + 10n
+      meas tran tafter when v($node)=$&vmid rise=1 from=$&tguard
       if tafter < tnext
         let ok = 0
       end
