@@ -7,9 +7,9 @@ xrsw ISW VSS VSS sky130_fd_pr__res_high_po w=0.69 l=275 $ 0.64 V at 4.9 uA and 2
 * Replicate the on side of a ring stage
 xtail csr VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a ring tail
 xin VREP VSS csr VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the ring pair, gate at VSS takes the whole tail
-xdioa VREP VREP ndio VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
+xdioa VREP VREP ndio VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xdiob ndio VREP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
-xvbla VREP VBL nvbl VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
+xvbla VREP VBL nvbl VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xvblb nvbl VBL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xhold VREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the held-off ring clamp
 
