@@ -60,8 +60,9 @@ cvbl vbl 0 10f
 crdy rdy 0 5f
 
 * Guide the operating point
-* Without a guess the solver falls back to a transient start at ss_n40C_1v62,
-* in which the bias never comes up and the loop has no gain.
+* Without a guess and a gmin floor the solver falls back to a transient start
+* at ss_n40C_1v62, in which the bias never comes up and the loop has no gain.
+.option gmin=1e-10
 .nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.73 v(vbl)=0.75 v(vrep)=0.73 v(vfb)=0.73 v(xrep.ota)=0.35 v(xrep.mirp)=0.82 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
 
 .control
