@@ -105,7 +105,96 @@ Converter tail headroom
 
 Converter disable
    A plain pull-down on CK fought the inverter while disabled. The output
-   stage is a NOR with ENB, so no static current flows.
+   stage is a NOR with the hold signal, so no static current flows.
+
+Free-running latch ring at enable
+   The clocks were held only while EN was low, and the latch ring had no
+   defined state, so at enable every CK went high at once and the latch ring
+   ran free at about 275 MHz (776 stray edges at tt). The four clocks are
+   now held low until RDY by a local inverter in each converter, and each
+   latch pulls its Q low while RDY is low, through a minimum NMOS matched by
+   one held off on QB. That state is the rotation state just before CK0
+   rises, with PH0 to PH3 at VSS and PH4 to PH7 at VDD. The first edge after
+   RDY is PH0 rising, at 0.898 us at tt and 1.150 us at ss_125C_1v62
+   (phases bench, schematic, read from t = 0).
+
+Converter polarity swapped (spacing trial C1)
+   With the pair output driving the first inverter through the mirror's
+   turn-off, the timing edge waited for the 50 fF diode node to discharge
+   through 57 kOhm. The delay rose to 8.2 ns at 25 uA for the four
+   converters. Reverted.
+
+High-threshold first inverter (spacing trials A and B)
+   An inverter threshold outside the pair's saturated range gave systematic
+   offsets of -86 mV at ff_n40C_1v98 and 73 mV at ss_125C_1v62. The
+   threshold must sit near the mirror diode's voltage.
+
+Standard-Vt converter pair (trial T1)
+   With the mirror degenerated, a standard-Vt pair kept only 0.083 V across
+   the tail at ss_n40C_1v62 and lost about 30% of its current. The lvt pair
+   stays.
+
+Converter current loads the ring
+   Raising the converter tail from 3 to 5 uA (trial D6) lowered the
+   oscillator 4.3% at tt, because the pair's input capacitance follows its
+   current density, and raised the macro's supply current to about 109 uA
+   on the drawn core. D6 was reverted.
+
+Layout
+~~~~~~
+
+Adjacent stage tracks broke the quadrature
+   With the stage common-source nets cs0 to cs3 on unshielded neighbouring
+   tracks (cs1 to cs2 about 44 fF), the extracted ring gave a quadrature
+   error of 1.10 degrees at tt against 0.0014 degree on the schematic. Every
+   per-stage net now runs in its own shielded band, which gives 0.0105
+   degree (ring_quadrature, gp_ring configuration).
+
+Sides of a stage drawn differently
+   With the p and n devices of a stage sharing rows, the gate-to-drain
+   coupling came to 7.05 fF on one side and 5.05 fF on the other. Each side
+   now has its own sub-unit, drawn alike.
+
+Track position changed the load
+   Risers to higher tracks were longer, which spread the ring nets from 129
+   to 161 fF. Every ring riser now runs to the top of its band, so every
+   ring net crosses the same tracks.
+
+Well and oxide spacing
+   Wells of one net placed 0.4 um apart failed nwell.2a, and native rows
+   next to another unit's n-well failed the 0.825 um spacing of thick-oxide
+   diffusion to a thin-oxide well. Units are spaced for both.
+
+Via and contact enclosures
+   A via2 at the start of a riser needs 0.085 um of met2 on two adjacent
+   sides (via2.5), and a gate contact 0.215 um from p diffusion failed
+   licon.9 with psdm.5a. Both are drawn with the margins now.
+
+Resistor length in LVS
+   LVS compares resistor lengths within 1%, and every extra head adds to
+   the length, so each resistor is cut into few segments, each shortened by
+   at most 0.9%.
+
+Enable and ready lines beside VREP
+   In the replica, RDY coupled 13.6 fF into VREP and ENB 20 fF into VBL.
+   The analog nets are now shielded from them.
+
+Native devices without thick oxide
+   Native devices placed in a row led by a thin-oxide device, and the
+   native OTA pair of the replica, were drawn without hvi, so LVS found
+   nfet_01v8_lvt where the schematic has nfet_05v0_nvt. The oxide is now
+   drawn over any row that holds a thick-oxide device, and such devices
+   never share a row with thin-oxide ones.
+
+Ring frequency on the drawn core
+   Each extracted ring net carries about 100 fF of shielded track and
+   risers, against the 20 fF that the schematic had planned, and the first
+   extracted macro ran at 2.85 MHz at code 16 (tt), out of the trim range.
+   The explicit MOS capacitor on each ring output was taken out, because the
+   track now does its work with a capacitance that does not move with
+   temperature or bias. A small MOS capacitor (w=1 l=1.5) added back for the
+   centre cost 20 fF of extra track as well and slowed the ring 12%, so the
+   centre is set by RSW instead (l=275 to 287 um, VREF 0.67 V at tt).
 
 Sign-off benches
 ~~~~~~~~~~~~~~~~
