@@ -16,8 +16,12 @@ rck90 ck90_src ck90 2k
 rck180 ck180_src ck180 2k
 rck270 ck270_src ck270 2k
 
+* Release the latch clear, as RDY does once the bias has settled
+vrdy rdy_src 0 {vdd}
+rrdy rdy_src rdy 1k
+
 * Drawn latch ring
-xlatch vdd 0 ck0 ck90 ck180 ck270 q0 q1 q2 q3 qb0 qb1 qb2 qb3 gp_latch_ring
+xlatch vdd 0 ck0 ck90 ck180 ck270 q0 q1 q2 q3 qb0 qb1 qb2 qb3 rdy gp_latch_ring
 
 * Load each output with its phase buffer and the rated 200 fF
 xbuf0 vddb 0 q0 ph0 gp_buffer

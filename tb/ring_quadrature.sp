@@ -34,10 +34,10 @@ cenb enb 0 10f
 xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 
 * Load O0 and O2 with the four converters
-xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
-xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
-xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
-xck270 vdd 0 vbp enb o2n o2p ck270 gp_d2s
+xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s
+xck90 vdd 0 vbp rdy o2p o2n ck90 gp_d2s
+xck180 vdd 0 vbp rdy o0n o0p ck180 gp_d2s
+xck270 vdd 0 vbp rdy o2n o2p ck270 gp_d2s
 cck0 ck0 0 10f
 cck90 ck90 0 10f
 cck180 ck180 0 10f
