@@ -64,6 +64,7 @@ LOADS = {
     "first cut": lambda node, suffix: [mos(f"xdio{suffix}", node, node, "VSS", LVT, 2, 5.5),
                                        mos(f"xvbl{suffix}", node, "VBL", "VSS", LVT, 1, 12.5)],
     "native stack 8+2": pair_load(NATIVE, 1, (8, 2)),
+    "native stack 7+2": pair_load(NATIVE, 1, (7, 2)),
     "native stack 16+2, shunt": shunted(pair_load(NATIVE, 1, (16, 2)), 550),
 }
 
