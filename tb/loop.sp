@@ -44,18 +44,18 @@ xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s
 xck90 vdd 0 vbp rdy o2p o2n ck90 gp_d2s
 xck180 vdd 0 vbp rdy o0n o0p ck180 gp_d2s
 xck270 vdd 0 vbp rdy o2n o2p ck270 gp_d2s
-cck0 ck0 0 10f
-cck90 ck90 0 10f
-cck180 ck180 0 10f
-cck270 ck270 0 10f
-co0p o0p 0 20f
-co0n o0n 0 20f
-co1p o1p 0 20f
-co1n o1n 0 20f
-co2p o2p 0 20f
-co2n o2n 0 20f
-co3p o3p 0 20f
-co3n o3n 0 20f
+cck0 ck0 0 5f
+cck90 ck90 0 5f
+cck180 ck180 0 5f
+cck270 ck270 0 5f
+co0p o0p 0 5f
+co0n o0n 0 5f
+co1p o1p 0 5f
+co1n o1n 0 5f
+co2p o2p 0 5f
+co2n o2n 0 5f
+co3p o3p 0 5f
+co3n o3n 0 5f
 cvbl vbl 0 10f
 crdy rdy 0 5f
 
@@ -64,6 +64,12 @@ crdy rdy 0 5f
 * at ss_n40C_1v62, in which the bias never comes up and the loop has no gain.
 .option gmin=1e-10
 .nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.73 v(vbl)=0.75 v(vrep)=0.73 v(vfb)=0.73 v(xrep.ota)=0.35 v(xrep.mirp)=0.82 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
+
+* Copy an OTA tail unit at its bias and drain voltage, because a drawn
+* device's own parameters can't be probed after extraction
+xotacopy otacopy otagate 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+eotacopy otacopy 0 xrep.ota 0 1
+eotagate otagate 0 xrep.vbn 0 1
 
 .control
 set num_threads=1
@@ -74,7 +80,7 @@ echo "loop: operating point"
 op
 let swing_error_mv = (v(vrep) - v(isw))*1000
 print swing_error_mv
-let ota_tail_margin_v = abs(@m.xrep.xota1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrep.xota1.msky130_fd_pr__nfet_01v8[vdsat])
+let ota_tail_margin_v = abs(@m.xotacopy.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xotacopy.msky130_fd_pr__nfet_01v8[vdsat])
 print ota_tail_margin_v
 
 * Inject the series voltage

@@ -47,17 +47,22 @@ cck0 ck0 0 10f
 cck90 ck90 0 10f
 cck180 ck180 0 10f
 cck270 ck270 0 10f
-co0p o0p 0 20f
-co0n o0n 0 20f
-co1p o1p 0 20f
-co1n o1n 0 20f
-co2p o2p 0 20f
-co2n o2n 0 20f
-co3p o3p 0 20f
-co3n o3n 0 20f
+co0p o0p 0 5f
+co0n o0n 0 5f
+co1p o1p 0 5f
+co1n o1n 0 5f
+co2p o2p 0 5f
+co2n o2n 0 5f
+co3p o3p 0 5f
+co3n o3n 0 5f
 
 * Probe O0P with a small current
 iprobe 0 o0p dc 0 ac 1n
+
+* Copy tail 1 at its bias and drain voltage, because a drawn tail's own
+* device parameters can't be probed after extraction
+xtailcopy tailcopy vbt vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+etailcopy tailcopy 0 xring.cs1 0 1
 
 .control
 set num_threads=1
@@ -68,7 +73,7 @@ echo "ring_gain: operating point and ac gain"
 op
 let vcm = (v(o1p) + v(o1n))/2
 echo "crossing common mode $&vcm V"
-let tail_margin_v = abs(@m.xring.xtail1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xring.xtail1.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_v = abs(@m.xtailcopy.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtailcopy.msky130_fd_pr__pfet_01v8[vdsat])
 print tail_margin_v
 ac dec 5 1k 100k
 let gain = mag((v(o1p) - v(o1n))/(v(o0p) - v(o0n)))
