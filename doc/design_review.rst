@@ -138,10 +138,12 @@ Second reading of the plan
        gradient makes alternate spacings long and short, and no extraction
        or mismatch run shows it.
      - medium
-     - Not built yet. The layout must split the matched devices of the ring
-       stages and of the latches into units of one orientation about a
-       common centroid, with dummies, and match the interstage wires.
-     - Open in signoff/pending with the layout.
+     - Fixed in the layout. layout/core.py splits the matched devices of
+       the ring stages and of the latches into units of one orientation,
+       ordered 0 1 2 3 3 2 1 0 with a dummy unit at each end, and runs every
+       interstage net as a shielded full-length track.
+     - No row can see a gradient (S5). The drawn cells pass DRC and LVS in
+       their own configurations (gp_ring, gp_latch_ring, gp_replica_bias).
 
 Review of the changes made in the first cut
 -------------------------------------------
@@ -162,9 +164,10 @@ Review of the changes made in the first cut
        of about 20 ns against a delay of 15.6 ns. The delay then follows the
        lvt load conductance.
      - high
-     - Open. A load whose replica-set DC point also sets the delay is
-       needed, then the CTAT share must be tuned against frequency.
-     - drift bench, row temp_drift, open in signoff/pending.
+     - Fixed. The load is a native NMOS stack, linear over the swing, the
+       pair wells sit on VDD, and the CTAT share (about 38%) is tuned
+       against frequency (doc/notes.rst, attempts at temp_drift).
+     - drift bench, row temp_drift at tt, ss and ff.
    * - R2
      - The drift bench changed the temperature with ``option temp`` after
        the circuit was read, which ngspice ignores after ``reset``, so
@@ -189,3 +192,100 @@ Review of the changes made in the first cut
        settling time is inside the 2.0 us limit.
      - phases bias_startup at ss_125C_1v62; trim prints each point's VBL
        drift.
+
+Review of the second revision
+-----------------------------
+
+The second revision of the plan was reviewed again by reading and hand
+calculation after the first cut. Its findings are numbered S1 to S5, and F1
+came from the first cut's own waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A native symmetric load of one W = 1 um device puts VBL above VDD at
+       L = 25 um and under the follower's reach at L = 8 um, so the loop
+       opens and RDY may never rise.
+     - high
+     - The load is a native stack of l=7 and l=2 in series on each side,
+       and the OTA has a native NMOS pair and an lvt PMOS mirror that drives
+       VBL directly, with no follower. RDY senses VBL from VSS.
+     - ``make loadstudy`` prints the OTA tail, VBL, the regulation error and
+       the RDY time at codes 0 and 31 at the three extreme corners (VBL
+       0.58 to 1.47 V, RDY 0.36 to 0.72 us, schematic). phases rows startup
+       and bias_startup at every corner.
+   * - S2
+     - A res_high_po shunt beside the lvt load leaves most of the current in
+       the curved device.
+     - medium
+     - Confirmed by the load study: the native 16+2 pair with a shunt
+       drifted 4.2 to 7.6% against 1.4 to 2.3% for the native pair alone,
+       and at ss_125C_1v62, code 31, RDY never rose. No shunt is used.
+     - ``make loadstudy`` drift table (doc/notes.rst); drift bench, row
+       temp_drift.
+   * - S3
+     - The converter's offset over the ring's crossing slope moves each CK
+       edge by about 0.23 ns, and converter speed does not touch it.
+     - medium
+     - Open in part. The ring pairs grew 2.5 times in area. Six converter
+       designs were tried (degenerated mirrors, a preamplifier, more
+       current), and none improved the spacing in the ring, because the
+       converter's mismatch also acts through its load on the ring. The
+       converter keeps its first-cut sizes.
+     - phases row spacing_sigma on 30 samples; the d2s_spacing and
+       ck_spacing study benches, recorded in doc/notes.rst.
+   * - S4
+     - Unshielded full-length ring tracks couple to their neighbours, the
+       end tracks lack one, and the extracted core runs 12 to 31% slower.
+     - medium
+     - Every ring, clock and latch track and every per-stage net runs
+       between VSS shields, and every riser crosses the same tracks. Each
+       ring net extracts at about 101 fF, all eight within 0.05 fF. That
+       track now replaces the MOS capacitor on each ring output, and RSW
+       centres the trim on the extracted core.
+     - gp_ring configuration, row ring_quadrature on the extracted ring at
+       every corner; trim rows freq_trimmed and trim_window and phases row
+       spacing on the extracted core at every corner.
+   * - S5
+     - A layout fault that breaks the common centroid moves no figure.
+     - medium
+     - The planted layout fault leaves the tracks of O3P and O3N without
+       their shields, which extraction sees.
+     - The [[fault]] entry of the gp_ring configuration,
+       tests/faults/unshielded_ring_track.patch, caught by ring_quadrature
+       at every corner.
+
+Found in the first cut's waveforms
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At enable all four ring outputs sit at VSS, every converter puts CK
+       high, and the latch ring runs free at about 275 MHz for about 180 ns
+       on every PH output. While disabled, Q and QB of every latch float
+       high.
+     - high
+     - The clocks are held low until RDY, and each latch holds Q low and QB
+       high while RDY is low, which is the rotation state before CK0 rises.
+       PH0 to PH3 sit at VSS and PH4 to PH7 at VDD while disabled and until
+       the first PH0 edge.
+     - phases row no_stray_edges (PH edges bounding a pulse shorter than a
+       quarter period, from enable on) at every corner, 776 on the first
+       cut and 0 now; enable_low rows disabled_phases_low and
+       disabled_phases_high; tests/test_phases.py with the case
+       glitch_start.

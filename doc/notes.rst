@@ -56,6 +56,64 @@ Loop bench final value
    About 2.7 mV of ring ripple on VBL made a one-point final value fail the
    5 mV band. The bench averages VBL over 0.5 us for its final value.
 
+Native load alone did not lower the drift
+   With the first cut's pair and bias, a native symmetric load (w=1 l=8 in
+   series with l=2) drifted 16 to 18% from -40 to 125 C at code 16, no
+   better than the first cut's lvt load (10 to 28%). The load study showed
+   that the drift came from elsewhere. The pair wells, tied to the tails,
+   put the off device into accumulation at hot, so the node capacitance rose
+   with temperature. With the wells on VDD the drift at tt fell from 19.8%
+   to 12.1% (w=10 pair, no converters).
+
+Larger ring pairs raised the drift
+   The pairs grew to w=16 l=1.7 (2.5 times the area) for matching, and the
+   drift at tt came to about 12% with the converters attached. The CTAT
+   share was then tuned against frequency, not VREF: five CTAT units and 31
+   IREF units (a share of about 38%) make VREF fall from 0.674 to 0.585 V
+   between -40 and 125 C at tt, which offsets the node capacitance that
+   rises with temperature.
+
+Regulation lost at hot with the tilted VREF
+   The PMOS OTA's output ceiling and the follower's shift both shrink at
+   hot, and VREP sat 47 mV above VREF at 125 C (tt). The OTA now has a
+   native NMOS pair (w=4 l=5) and an lvt PMOS mirror that drives VBL
+   directly, with no follower.
+
+OTA mirror in triode at ss_125C_1v62
+   At w=2 l=4 the output device needed 0.34 V, and the loop's DC gain fell
+   to 16 dB with a 6.4 mV swing error. At w=8 l=4 the gain is 28.7 dB and
+   the error 1.7 mV.
+
+RDY gating with the new OTA
+   An lvt or standard-Vt device on VBL in series with the RDY copy device
+   never let RDY rise at -40 C, because its source sat at the OTA tail
+   (about 0.3 V). A native device there conducted at VBL = 0 and raised RDY
+   0.14 us after enable at ff and 125 C. VBL is now sensed from VSS (an lvt
+   device against a quarter VBP unit, then an inverter), which closes a
+   standard switch in series with the copy device.
+
+Loop bench operating point
+   At ss_n40C_1v62 the operating point failed under sign-off and ngspice
+   fell back to a transient start in which the bias never came up, so no
+   crossing was found. A .nodeset on the bias and replica nodes with gmin
+   at 1e-10 fixes it, and moves the swing error by 0.004 mV.
+
+VBL at the top of the OTA range at ss_125C_1v62
+   With the 8+2 native stack, code 31 left VREP 55 mV above VREF at
+   ss_125C_1v62. A 7+2 stack gives 13 mV there.
+
+Supply sensitivity with the wells on VDD
+   With the pair wells on VDD, body effect makes the off device's threshold
+   follow the supply, and the frequency change from 1.62 to 1.98 V rose from
+   0.04 to 0.13% to 2.5 to 2.9% (drift bench, schematic). It is inside the
+   specification's 4% but above the plan's 0.5% target, and is not fixed.
+
+Device probes lost after extraction
+   The gain and loop benches read the tail margins from device parameters
+   (@m...[vdsat]), which the extracted netlist renumbers. Each bench now
+   holds a copy of the device at the same gate and drain voltages, and reads
+   the copy.
+
 Bias
 ~~~~
 
@@ -258,13 +316,36 @@ Attempts at missed limits
 -------------------------
 
 Temperature drift (temp_drift, limit 6%)
-   Measured with the drift bench on the schematic at the code trimmed at
-   27 C and 1.8 V: 12.5% at tt (code 19), 3.9% at ss (code 25) and 28.1% at
-   ff (code 12). The supply change at the same codes is 0.04%, 0.13% and
-   0.06%. The CTAT share is 15% and holds VREF within 0.14% at tt, but the
-   ring nodes do not settle to VREF within a stage delay (design review R1),
-   so the frequency follows the lvt load conductance. No design change has
-   been tried against this row yet.
+   The first cut gave 12.5% at tt (code 19), 3.9% at ss (code 25) and 28.1%
+   at ff (code 12) with the drift bench on the schematic, because the ring
+   nodes did not settle to VREF within a stage delay (design review R1).
+   The load study (``make loadstudy``, gp_oscillator with and without its
+   converters, code 16, 1.8 V, schematic with 20 fF planned on each ring
+   output) compared the loads on the final pair, OTA and CTAT share:
+
+   ====================  ==========  =====  =====  =====
+   Load                  Converters  tt     ss     ff
+   ====================  ==========  =====  =====  =====
+   first cut (lvt)       on          6.47%  10.74% 2.29%
+   first cut (lvt)       off         5.48%  8.18%  2.82%
+   native 8+2            on          2.09%  1.40%  2.27%
+   native 8+2            off         2.64%  1.97%  2.04%
+   native 16+2, shunt    on          5.75%  4.18%  7.57%
+   native 16+2, shunt    off         6.29%  5.26%  7.46%
+   ====================  ==========  =====  =====  =====
+
+   The attempts, each on the drift bench or a study run at tt and code 16:
+
+   1. Native 8+2 stack alone, first-cut pair and bias: 16.2, 15.8 and 18.3%
+      (load study, first version).
+   2. Plus the pair at w=16 l=1.7 in wells on VDD: 14.6% at tt.
+   3. Plus a CTAT share of 38%: 8.9% at tt, with the 125 C point out of
+      regulation (VREP 47 mV above VREF).
+   4. Plus the native-input OTA: 2.09, 1.83 and 1.26% on the drift bench.
+   5. Stack 7+2, adopted: 1.56% at tt (code 15), 1.53% at ss_125C_1v62
+      (code 20) and 0.34% at ff_n40C_1v98 (code 10) on the drift bench, on
+      the schematic with 20 fF planned on each ring output and a w=4 l=2
+      MOS capacitor. The figures on the drawn core are in the README.
 
 Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    The whole sign-off run meets the binding row with 0.778 degree over 30
@@ -309,6 +390,44 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
 
    The ring pairs alone leave about 0.36 degree, so the stretch row (0.4
    degree) also needs a larger ring pair.
+
+   Second revision. The ring pairs grew to w=16 l=1.7. On ten seeds at tt
+   (gp_oscillator with its converters, O0 to O2 crossing in output degrees,
+   schematic) the ring's share fell from 0.418 to 0.327 degree, less than
+   the pair area alone predicts, because the native load's mismatch now
+   takes part. The converter was studied on two new benches, d2s_spacing
+   (the four converters and the latch ring from 7.6 MHz sine inputs shaped
+   as the ring's, 0.5 V, 24 mV/ns) and ck_spacing (gp_oscillator with its
+   converters and the latch ring), with ``signoff sim ... --samples N`` at
+   tt:
+
+   =====  ==================================================  ==========  ========
+   No.    Converter                                           d2s_spacing  current
+   =====  ==================================================  ==========  ========
+   5      first cut (lvt pair w=6 l=2, mirror w=2 l=2)        0.578       12.8 uA
+   6      polarity swapped, 5 uA (C1)                         0.521 (a)   25 uA
+   7      lvt mirror w=2 l=0.5 with 71 kOhm, 4 uA (D1)         0.723
+   8      resistor-loaded preamplifier, then comparator (S1)  0.571
+   9      5 uA, lvt mirror w=2 l=2 with 62 kOhm (D5)          0.428       27.5 uA
+   10     D5 with a weaker first inverter, 52 kOhm (D6)       0.447       21.7 uA
+   11     D6 at 3 uA, 52 or 85 kOhm (T3, T4)                  0.562/0.589
+   =====  ==================================================  ==========  ========
+
+   (a) on ck_spacing, 12 seeds. The sigma is in output degrees over 30 seeds
+   unless noted, and the current is that of the four converters.
+
+   The converter-only gains did not carry into the ring. On the same 16
+   seeds of ck_spacing the first cut gave 0.747 degree and D6 0.840, because
+   the converter's mismatch acts through its load on the ring as well as
+   through its offset. The lvt pair's own offset (about 4.4 mV for 12 um2)
+   over the ring's 21 mV/ns at the crossing is about 0.41 degree by itself,
+   a floor for any lvt pair no larger than today's. A breakdown of the
+   converter alone (d2s_spacing, 16 seeds, mismatch in one group at a time)
+   gave 0.346 degree from the pair and 0.28 from the mirror for the first
+   cut, and 0.348 and 0.168 for D6. The converter keeps its first-cut
+   sizes. A smaller pair offset at the same input capacitance, or a
+   converter whose mismatch does not move the ring's load, is still needed
+   for the 0.5 degree target and the stretch row.
 
 Run time
 --------
