@@ -345,7 +345,31 @@ Temperature drift (temp_drift, limit 6%)
    5. Stack 7+2, adopted: 1.56% at tt (code 15), 1.53% at ss_125C_1v62
       (code 20) and 0.34% at ff_n40C_1v98 (code 10) on the drift bench, on
       the schematic with 20 fF planned on each ring output and a w=4 l=2
-      MOS capacitor. The figures on the drawn core are in the README.
+      MOS capacitor.
+   6. Drawn core, the MOS capacitor replaced by the track and RSW at
+      l=320 um: 5.43% at tt (code 15), 4.70% at ss_125C_1v62 (code 20) and
+      4.77% at ff_n40C_1v98 (code 11) (``signoff run``, extracted core).
+      The row is met, but not the plan's 3% target, because the CTAT tilt
+      was tuned against a node capacitance that held a MOS capacitor. It
+      has not been tuned again on the drawn core.
+
+Supply drift (supply_drift, limit 4%)
+   The first cut met the row with 0.04 to 0.13%. It is now missed, and
+   stays open in signoff/pending. The attempts, each on the drift bench:
+
+   1. Pair wells on VDD, schematic with 20 fF planned on each ring output
+      and a w=4 l=2 MOS capacitor: 2.72% at tt, 2.55% at ss_125C_1v62 and
+      2.92% at ff_n40C_1v98 (met on the schematic).
+   2. Drawn core, no MOS capacitor, RSW l=320 um (VREF 0.75 V at tt):
+      4.44, 4.38 and 4.49% (``signoff run``, extracted core).
+   3. The same with RSW l=287 um (VREF 0.67 V): 4.27, 4.22 and 4.33%
+      (``signoff sim ... drift``, extracted core), with the fast corner
+      trimming to code 4, so RSW stays at 320 um.
+
+   The ring now follows ITAIL/(C VSW) closely, so anything that moves ITAIL
+   or the pair's switching with the supply shows in full. The likely terms,
+   not yet separated by a run, are the uncascoded PMOS tails (their drain
+   voltage moves with VDD) and the body effect of the pair wells on VDD.
 
 Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    The whole sign-off run meets the binding row with 0.778 degree over 30
@@ -453,3 +477,14 @@ Transient step of the phases bench
    runs at 1 ns to 3.2 us, which leaves room for a start-up of up to 2.0 us
    and four good cycles after it. A longer start-up fails the measurement,
    because too few good cycles remain.
+
+Last full run
+   ``make test`` in a work tree (not a clean clone), 8 cores: the unit
+   tests, the layout, and ``signoff run signoff/gotphase.toml`` took
+   32 min 50 s and 229 CPU minutes, of which the spec check took 1798 s and
+   the planted converter fault 164 s. The three drawn-block configurations
+   took about 3.5 min (gp_latch_ring), 2.4 min (gp_replica_bias) and
+   gp_ring about 8 min with its planted fault, run side by side. This is
+   above the 30-minute aim. The clean-clone run of ``.ci/run`` was not
+   timed before this record was written.
+

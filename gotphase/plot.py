@@ -28,7 +28,7 @@ def main(argv=None):
                   linewidth=1)
     axis.set_yticks([2.2 * (7 - index) + 0.9 for index in range(phases.PHASES)], [f"PH{index}" for index in range(phases.PHASES)])
     axis.set_xlabel("time (ns)")
-    axis.set_title("gotphase outputs, typical, code 16 (schematic)")
+    axis.set_title("gotphase outputs, typical, code 16")
     figure.tight_layout()
     figure.savefig(target)
     print(f"wrote {target}", file=sys.stderr)
