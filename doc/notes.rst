@@ -484,7 +484,12 @@ Last full run
    32 min 50 s and 229 CPU minutes, of which the spec check took 1798 s and
    the planted converter fault 164 s. The three drawn-block configurations
    took about 3.5 min (gp_latch_ring), 2.4 min (gp_replica_bias) and
-   gp_ring about 8 min with its planted fault, run side by side. This is
-   above the 30-minute aim. The clean-clone run of ``.ci/run`` was not
-   timed before this record was written.
+   gp_ring about 8 min with its planted fault, run side by side.
+
+Last clean-clone run
+   ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores, took
+   35 min 29 s of real time and 222 CPU minutes, with SIGNOFF OPEN on the
+   macro configuration (every failure on the pending list) and SIGNOFF PASS
+   on gp_latch_ring, gp_replica_bias and gp_ring. This is above the
+   30-minute aim.
 
