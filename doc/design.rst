@@ -16,9 +16,11 @@ Ring and replica
   area is 2.5 times the first cut's, for matching.
 * The pair wells sit on VDD. Tied to their tails, the off device went into
   accumulation at hot and the node capacitance rose about 10% over
-  temperature. With the wells on VDD the frequency follows the supply more
-  (2.5 to 2.9% from 1.62 to 1.98 V, inside the specification's 4%), and
-  the tail keeps 0.22 V above saturation at ss_n40C_1v62 (schematic).
+  temperature. With the wells on VDD the frequency follows the supply more:
+  2.5 to 2.9% from 1.62 to 1.98 V on the schematic before the core was
+  drawn, and 4.4 to 4.5% on the extracted core, above the specification's
+  4% (open in signoff/pending). The tail keeps 0.11 V above saturation at
+  the crossing at ss_n40C_1v62 (ring_gain bench, extracted core).
 * The symmetric load is native NMOS (``nfet_05v0_nvt``): on each side a
   diode stack beside a VBL stack, each w=1 l=7 in series with w=1 l=2. The
   native threshold near 0.05 V keeps the load linear over the swing, so the
