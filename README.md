@@ -39,7 +39,7 @@ The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py
 | Supply current, typical, code 16 | at most 110 uA | 103.2 uA | 84.4 uA (first-cut converters) | met |
 | Eight outputs in rotation order | 1 | 1 | 1 | met |
 | Replica loop phase margin | at least 60 deg | 65.3 to 80.3 deg | 83.1 to 93.3 deg | met |
-| Replica loop settled after enable | at most 2 us | 0.94 to 1.29 us | 0.49 to 1.05 us | met |
+| Replica loop settled after enable | at most 2 us | 0.94 to 1.29 us | 0.51 to 1.12 us | met |
 | Model frequency against the transistors | at most 2% | not built | | open |
 | Period jitter from .noise, stretch | at most 100 ps | not built | | open (stretch) |
 
