@@ -1,17 +1,25 @@
 * gp_replica_bias swing control
 
-.subckt gp_replica_bias VDD VSS VBT VBP ISW ENB VBL RDY VREP VFB
+.subckt gp_replica_bias VDD VSS VBT VBP ISW ENB VBL VW RDY VREP VFB
 * Set VREF from ISW
-xrsw ISW VSS VSS sky130_fd_pr__res_high_po w=0.69 l=320 $ 0.75 V at 4.9 uA and 27 C, centres the trim with the drawn ring's track capacitance
+xrsw ISW VSS VSS sky130_fd_pr__res_high_po w=0.69 l=302 $ about 0.72 V at 5.1 uA and 27 C, centres the trim with the drawn ring's track capacitance
 
 * Replicate the on side of a ring stage
 xtail csr VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a ring tail
-xin VREP VSS csr VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the ring pair, gate at VSS takes the whole tail
+xin VREP VSS csr VW sky130_fd_pr__pfet_01v8_lvt w=16 l=1.7 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as the ring pair, gate at VSS takes the whole tail
 xdioa VREP VREP ndio VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xdiob ndio VREP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xvbla VREP VBL nvbl VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xvblb nvbl VBL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the ring load
 xhold VREP VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the held-off ring clamp
+
+* Bias the pair wells
+* A standard-Vt follower holds VW 0.1 to 0.3 V above the tail nodes at every
+* corner, whatever the supply. On VDD the wells moved the frequency 3.7% over
+* the supply range. On the tail level they were forward biased by the tail
+* ripple, and their 0.45 pF sat on VREP.
+xwsrc VW VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
+xwell VSS VSS VW VW sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, about 1.08 V at tt
 
 * Bias the OTA tail
 xbnp vbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit

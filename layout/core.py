@@ -672,11 +672,11 @@ def replica_units(devices, ring_rows):
         units.append(Unit("pair", [Row("pair", [dummy] + order + [dummy])]))
         taken |= {first.name, second.name}
 
-    # Draw the replica half-cell with the ring's rows
+    # Draw the replica half-cell with the ring's rows, split in halves as the ring's devices are
     replica = [device for device in devices if device.mos and device.name not in taken
                and re.sub(r"^x", "", device.name.lower()) in ring_rows]
     if replica:
-        rows = [Row(device.name, [Mos(device, device.value("w"), device.value("l"))]) for device in replica]
+        rows = [Row(device.name, split(device)) for device in replica]
         units.append(Unit("replica", sorted(rows, key=lambda row: (row.parts[0].device.pmos, row.key))))
         taken |= {device.name for device in replica}
 
@@ -702,7 +702,7 @@ def replica_units(devices, ring_rows):
 SHIELDED = {
     "gp_ring": [r"^O\d[PN]$", r"^[a-z]+\d[pn]?$"],
     "gp_latch_ring": [r"^(CK\d+|QB?\d)$", r"^[a-z]+\d[ab]?$"],
-    "gp_replica_bias": [r"^(VBL|VREP|VFB|ISW|VBT|VBP|vx|vz|mir|cso|csr)$"],
+    "gp_replica_bias": [r"^(VBL|VREP|VFB|ISW|VBT|VBP|VW|vx|vz|mir|cso|csr)$"],
 }
 
 

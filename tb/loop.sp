@@ -34,10 +34,10 @@ ren enable en 1k
 * Break the replica loop between VREP and VFB
 vinj vfb vrep dc 0 ac 0
 iinj 0 vrep dc 0 ac 0
-xrep vdd 0 vbt vbp isw enb vbl rdy vrep vfb gp_replica_bias
+xrep vdd 0 vbt vbp isw enb vbl vw rdy vrep vfb gp_replica_bias
 
 * Hang the ring on VBL and RDY
-xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
+xring vdd 0 vbt vbl vw rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 
 * Load with converters and wires
 xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s
@@ -58,12 +58,13 @@ co3p o3p 0 5f
 co3n o3n 0 5f
 cvbl vbl 0 10f
 crdy rdy 0 5f
+cvw vw 0 5f
 
 * Guide the operating point
 * Without a guess and a gmin floor the solver falls back to a transient start
 * at ss_n40C_1v62, in which the bias never comes up and the loop has no gain.
 .option gmin=1e-10
-.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.73 v(vbl)=0.75 v(vrep)=0.73 v(vfb)=0.73 v(xrep.ota)=0.35 v(xrep.mirp)=0.82 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
+.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.65 v(vbl)=0.9 v(vrep)=0.65 v(vfb)=0.65 v(vw)=0.95 v(xrep.csr)=0.95 v(xrep.ota)=0.35 v(xrep.mirp)=0.82 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
 
 * Copy an OTA tail unit at its bias and drain voltage, because a drawn
 * device's own parameters can't be probed after extraction

@@ -28,10 +28,10 @@ cvbp vbp 0 20f
 cenb enb 0 10f
 
 * Drawn replica, its feedback input tied to VREP as in the oscillator
-xreplica vdd 0 vbt vbp isw enb vbl rdy vrep vrep gp_replica_bias
+xreplica vdd 0 vbt vbp isw enb vbl vw rdy vrep vrep gp_replica_bias
 
 * Load VBL and RDY with the ring
-xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
+xring vdd 0 vbt vbl vw rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 co0p o0p 0 100f
 co0n o0n 0 100f
 co1p o1p 0 100f

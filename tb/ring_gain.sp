@@ -34,9 +34,10 @@ vrdy rdy0 0 dc {vdd} pwl(0 0 300n 0 305n {vdd})
 rrdy rdy0 rdy 1k
 
 * Build the oscillator core
-xrep vdd 0 vbt vbp isw enb vbl rdyrep vrep vrep gp_replica_bias
+xrep vdd 0 vbt vbp isw enb vbl vw rdyrep vrep vrep gp_replica_bias
 crdy rdyrep 0 5f
-xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
+cvw vw 0 5f
+xring vdd 0 vbt vbl vw rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 
 * Load with converters and wires
 xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s

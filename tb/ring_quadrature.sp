@@ -23,15 +23,16 @@ ren enable en 1k
 
 * Bias the ring
 xbias vdd 0 iref en trim4 trim3 trim2 trim1 trim0 enb vbt vbp isw gp_bias
-xreplica vdd 0 vbt vbp isw enb vbl rdy vrep vrep gp_replica_bias
+xreplica vdd 0 vbt vbp isw enb vbl vw rdy vrep vrep gp_replica_bias
 cvbt vbt 0 20f
 cvbp vbp 0 20f
 cisw isw 0 5f
 crdy rdy 0 5f
+cvw vw 0 5f
 cenb enb 0 10f
 
 * Drawn ring
-xring vdd 0 vbt vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
+xring vdd 0 vbt vbl vw rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_ring
 
 * Load O0 and O2 with the four converters
 xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s
