@@ -111,15 +111,7 @@ def header(process, temp, vdd):
 
 def deck(process, temp, vdd, code, converters):
     """gp_oscillator at one point, with or without its four converters."""
-    converter_lines = """xck0 vdd 0 vbp enb o0p o0n ck0 gp_d2s
-xck90 vdd 0 vbp enb o2p o2n ck90 gp_d2s
-xck180 vdd 0 vbp enb o0n o0p ck180 gp_d2s
-xck270 vdd 0 vbp enb o2n o2p ck270 gp_d2s
-cck0 ck0 0 30f
-cck90 ck90 0 30f
-cck180 ck180 0 30f
-cck270 ck270 0 30f
-""" if converters else ""
+    converter_lines = oscillator.CONVERTERS if converters else ""
     stimulus = oscillator.stimulus(ENABLE_AT).replace(".param code=16", f".param code={code}")
     half = vdd / 2
     return f"""* load study point

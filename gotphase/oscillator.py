@@ -19,6 +19,18 @@ RING_PERIODS = 4
 SETTLED_V = 2e-3
 
 
+# Four converters on O0 and O2, each held low until RDY, with the latch ring's clock loads
+CONVERTERS = """xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s
+xck90 vdd 0 vbp rdy o2p o2n ck90 gp_d2s
+xck180 vdd 0 vbp rdy o0n o0p ck180 gp_d2s
+xck270 vdd 0 vbp rdy o2n o2p ck270 gp_d2s
+cck0 ck0 0 30f
+cck90 ck90 0 30f
+cck180 ck180 0 30f
+cck270 ck270 0 30f
+"""
+
+
 class RunError(Exception):
     """A simulation failed or gave a figure that can't be trusted."""
 
@@ -55,15 +67,7 @@ def oscillator_deck(header, netlist, control):
 .include {ROOT}/cells/gotphase.sp
 {stimulus(ENABLE_AT)}
 xosc vdd 0 iref en trim4 trim3 trim2 trim1 trim0 enb vbp vbl rdy o0p o0n o1p o1n o2p o2n o3p o3n gp_oscillator
-xck0 vdd 0 vbp rdy o0p o0n ck0 gp_d2s
-xck90 vdd 0 vbp rdy o2p o2n ck90 gp_d2s
-xck180 vdd 0 vbp rdy o0n o0p ck180 gp_d2s
-xck270 vdd 0 vbp rdy o2n o2p ck270 gp_d2s
-cck0 ck0 0 30f
-cck90 ck90 0 30f
-cck180 ck180 0 30f
-cck270 ck270 0 30f
-
+{CONVERTERS}
 .control
 set num_threads=1
 save v(o0p) v(o0n) v(vbl)
