@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks cases loadstudy clean layout picture
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture
 
 test: unit signoff
 
@@ -39,6 +39,26 @@ sim:
 blocks:
 	@for bench in ring_gain d2s_levels latch_ring loop bias enable_low; do \
 	signoff sim signoff/gotphase.toml $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --out build/blocks/$$bench || exit 1; done
+
+# Run the block benches and the macro at the crossed corners, outside CI
+CROSSED := signoff/crossed/gotphase_crossed.toml
+CROSSED_CORNERS := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low ss_125C_1v62_rc_low \
+	ff_n40C_1v98_rc_high ff_125C_1v62_rc_high tt_027C_1v80_rhigh_clow tt_027C_1v80_rlow_chigh \
+	sf_n40C_1v62 fs_n40C_1v62 sf_125C_1v62 fs_125C_1v62
+CROSSED_TRIM := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low \
+	tt_027C_1v80_rhigh_clow tt_027C_1v80_rlow_chigh
+crossed: layout
+	@status=0; \
+	echo "crossed: block benches"; \
+	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring loop bias enable_low --samples 0 -j 3 \
+	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/blocks || status=1; \
+	echo "crossed: phases at code 16"; \
+	signoff sim $(CROSSED) phases --samples 0 -j 3 \
+	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/phases || status=1; \
+	echo "crossed: trim search"; \
+	signoff sim $(CROSSED) trim --samples 0 -j 3 \
+	--corner $(subst $(space),$(comma),$(strip $(CROSSED_TRIM))) --out build/crossed/trim || status=1; \
+	exit $$status
 
 # Compare ring loads over temperature and process, about 15 minutes
 loadstudy:
