@@ -77,8 +77,10 @@ cl7 ph7 0 200f
 .control
 set num_threads=1
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(half) i(vddc) i(vddl) i(vddb)
-echo "latch_ring: transient to 4 us"
-tran 0.1n 4u
+* Run 0.1 us past the window, because the search for the last output's next
+* rise runs up to 4.0 us at the slow corners
+echo "latch_ring: transient to 4.1 us"
+tran 0.1n 4.1u
 let vmid = v(half)[0]
 let valid = 1
 let ok = 1
