@@ -7,10 +7,12 @@ xtail1 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 xtail2 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 xtail3 tail VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 
-* Input pair in its own n-well on the tail. This removes the body effect and
-* leaves about 0.43 V across the tail at the crossing at ss_n40C_1v62.
-xinp pair INP tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for offset
-xinn diode INN tail tail sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for offset
+* Input pair, wells on VDD. Body effect lifts the pair node's high level at
+* fast and hot corners (1.05 V at fs_125C_1v62, 0.93 V with the wells on the
+* tail), and the tail still keeps about 0.1 V above saturation at the
+* crossing at ss_n40C_1v62.
+xinp pair INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for offset
+xinn diode INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2 for offset
 
 * mirror load
 xdiode diode diode VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for matching

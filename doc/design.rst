@@ -63,9 +63,13 @@ Bias
 Converters and latch ring
 -------------------------
 
-* The converter's lvt pair (w=6 l=2) sits in its own n-well tied to its tail,
-  which gives the tail 0.58 V at the crossing at ss_n40C_1v62. Its output
-  swings from VSS to 1.15 to 1.42 V, not to 1 V.
+* The converter's lvt pair (w=6 l=2) has its wells on VDD. On wells tied to
+  the tail, the pair node reached only 0.93 V with fast PMOS at 125 C. Body
+  effect lifts it to 1.05 V or more at every corner run, and the tail keeps
+  about 0.1 V above saturation at the crossing at ss_n40C_1v62. The lighter
+  converter input raises the ring frequency about 3% at typical.
+* The phase buffers' PMOS are l=0.18, because at l=0.15 they leaked 5.2 uA
+  with EN low at ff, 125 C and 1.98 V.
 * The output stage is a NOR with a hold made from RDY by a local inverter,
   so CK is held low with no static current while disabled and until the
   bias has settled.
