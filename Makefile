@@ -45,8 +45,7 @@ CROSSED := signoff/crossed/gotphase_crossed.toml
 CROSSED_CORNERS := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low ss_125C_1v62_rc_low \
 	ff_n40C_1v98_rc_high ff_125C_1v62_rc_high tt_027C_1v80_rhigh_clow tt_027C_1v80_rlow_chigh \
 	sf_n40C_1v62 fs_n40C_1v62 sf_125C_1v62 fs_125C_1v62
-CROSSED_TRIM := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low \
-	tt_027C_1v80_rhigh_clow tt_027C_1v80_rlow_chigh
+CROSSED_TRIM := fs_125C_1v62 ff_125C_1v62_rc_high fs_n40C_1v62 tt_027C_1v80_rlow_chigh
 crossed: layout
 	@status=0; \
 	echo "crossed: block benches"; \
