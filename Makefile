@@ -17,9 +17,17 @@ unit:
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 # Run sign-off on every configuration, on the drawn core as built from its script
+# The configurations run side by side, so the small ones fill the cores that the
+# macro's long runs leave idle; each log is printed whole when its run ends.
 signoff: layout
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "open items (signoff/pending):"; cat signoff/pending
+	@mkdir -p build/logs; jobs=""; \
+	for config in $(CONFIGS); do \
+	name=$$(basename $$config .toml); echo "signoff run $$config (log in build/logs/$$name.log)"; \
+	signoff run $$config > build/logs/$$name.log 2>&1 & jobs="$$jobs $$!:$$name"; done; \
+	status=0; for job in $$jobs; do \
+	if wait $${job%%:*}; then result="exit status 0"; else result="failed"; status=1; fi; \
+	echo "==== signoff run signoff/$${job#*:}.toml: $$result"; cat build/logs/$${job#*:}.log; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Draw the core cells into build/gds; the klayout module may live outside the test environment
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
@@ -45,17 +53,18 @@ CROSSED := signoff/crossed/gotphase_crossed.toml
 CROSSED_CORNERS := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low ss_125C_1v62_rc_low \
 	ff_n40C_1v98_rc_high ff_125C_1v62_rc_high tt_027C_1v80_rhigh_clow tt_027C_1v80_rlow_chigh \
 	sf_n40C_1v62 fs_n40C_1v62 sf_125C_1v62 fs_125C_1v62
+CROSSED_JOBS ?= 3
 CROSSED_TRIM := fs_125C_1v62 ff_125C_1v62_rc_high fs_n40C_1v62 tt_027C_1v80_rlow_chigh
 crossed: layout
 	@status=0; \
 	echo "crossed: block benches"; \
-	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring loop bias enable_low --samples 0 -j 3 \
+	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring loop bias enable_low --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/blocks || status=1; \
 	echo "crossed: phases at code 16"; \
-	signoff sim $(CROSSED) phases --samples 0 -j 3 \
+	signoff sim $(CROSSED) phases --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/phases || status=1; \
 	echo "crossed: trim search"; \
-	signoff sim $(CROSSED) trim --samples 0 -j 3 \
+	signoff sim $(CROSSED) trim --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_TRIM))) --out build/crossed/trim || status=1; \
 	exit $$status
 

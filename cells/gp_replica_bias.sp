@@ -2,7 +2,7 @@
 
 .subckt gp_replica_bias VDD VSS VBT VBP ISW ENB VBL VW RDY VREP VFB
 * Set VREF from ISW
-xrsw ISW VSS VSS sky130_fd_pr__res_high_po w=0.69 l=302 $ about 0.72 V at 5.1 uA and 27 C, centres the trim with the drawn ring's track capacitance
+xrsw ISW VSS VSS sky130_fd_pr__res_high_po w=0.69 l=322 $ about 0.76 V at 5.0 uA and 27 C, centres the trim with the drawn ring's track capacitance
 
 * Replicate the on side of a ring stage
 xtail csr VBT VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as a ring tail

@@ -4,7 +4,7 @@ Design as built
 The macro follows the plan in its signal path, ports, frequency law and
 start-up sequence. The cells depart from the plan's block contents in the
 ways below, each with its reason. The figures come from the block runs made
-while sizing each cell (doc/notes.rst) or from the benches of ``signoff
+while sizing each cell (Design notes) or from the benches of ``signoff
 run``, and each says whether it is from the schematic or the extracted core.
 
 Ring and replica
@@ -14,13 +14,15 @@ Ring and replica
   (``pfet_01v8_lvt`` w=16 l=1.7). With the standard PMOS, a threshold of
   1.15 V at ss and -40 C leaves no headroom for the tail at 1.62 V. The pair
   area is 2.5 times the first cut's, for matching.
-* The pair wells sit on VDD. Tied to their tails, the off device went into
-  accumulation at hot and the node capacitance rose about 10% over
-  temperature. With the wells on VDD the frequency follows the supply more:
-  2.5 to 2.9% from 1.62 to 1.98 V on the schematic before the core was
-  drawn, and 4.4 to 4.5% on the extracted core, above the specification's
-  4% (open in signoff/pending). The tail keeps 0.11 V above saturation at
-  the crossing at ss_n40C_1v62 (ring_gain bench, extracted core).
+* The pair wells sit on VW, which a standard-Vt PMOS follower (w=2 l=1 on
+  a 1 uA unit) in gp_replica_bias holds 0.22 to 0.38 V above the tails' DC
+  level at every process corner from -40 to 125 C, whatever the supply. With
+  the wells on VDD the pair's gate-to-well capacitance fell as VDD rose, and
+  the frequency moved 4.4 to 4.5% from 1.62 to 1.98 V on the extracted core.
+  Tied to the tails, the wells were forward biased by the tail ripple. The
+  replica's input device sits in a VW well too. The tail keeps 0.20 V above
+  saturation at the crossing at ss_n40C_1v62 (ring_gain bench, extracted
+  core).
 * The symmetric load is native NMOS (``nfet_05v0_nvt``): on each side a
   diode stack beside a VBL stack, each w=1 l=7 in series with w=1 l=2. The
   native threshold near 0.05 V keeps the load linear over the swing, so the
@@ -29,7 +31,8 @@ Ring and replica
 * The ring outputs carry no explicit capacitor. Each drawn ring net carries
   about 101 fF of shielded track, equal on all eight nets, and that track
   sets the node capacitance with no bias or temperature dependence. RSW
-  (l=320 um, VREF 0.75 V at tt) centres the trim on the extracted core.
+  (l=322 um, VREF about 0.76 V at tt) centres the trim on the extracted
+  core.
 * The start state clamps O0P and O2P to VSS until RDY. A clamp on O0P alone
   left a loop through O0N that oscillated at low gain before RDY. Each of the
   other six outputs carries the same device, held off.
@@ -51,12 +54,14 @@ Bias
   by PMOS switches, because units of w=1 l=2 had a mismatch sigma of 6.4% and
   gave steps up to 2.94%. On 30 fixed-seed samples the largest step is
   2.19 to 2.45% (bias bench, row trim_step_mismatch, schematic).
-* ISW is 31 IREF units and five units of a CTAT current (the gate-source
+* ISW is 24 IREF units and seven units of a CTAT current (the gate-source
   voltage of a weak-inversion lvt NMOS over a res_high_po), a CTAT share of
-  about 38%. VREF then falls about 13% from -40 to 125 C, which offsets the
-  ring's node capacitance, which rises with temperature. The share is tuned
-  against frequency, not VREF. The CTAT cell starts with a weak kick that
-  stops once the cell conducts and is cleared while EN is low.
+  about 52%. VREF then falls with temperature, which offsets the ring's node
+  capacitance, which rises with temperature. The share is tuned against
+  frequency at tt, ss and ff, not against VREF, and it also halves VREF's
+  dependence on the resistor corner, because the CTAT part of VREF is a
+  ratio of two res_high_po. The CTAT cell starts with a weak kick that stops
+  once the cell conducts and is cleared while EN is low.
 * The bias lines get latched slew assists, because a gate line of about
   16 pF fed by 1 uA needed about 17 us to come up.
 

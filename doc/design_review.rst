@@ -93,7 +93,7 @@ Review of the plan
      - phases saves only its measured nodes, each search is one ngspice
        session, the fault aims at a one-corner row.
      - A whole CI run took 42 min and 285 CPU minutes on 8 cores, above
-       the plan's estimate (doc/notes.rst, Run time).
+       the plan's estimate (Design notes, Run time).
    * - DR10
      - Five bits with every step under 2.5% reach about +-27%, not +-30%.
      - low
@@ -120,8 +120,9 @@ Second reading of the plan
        0.04 V at 1.62 V.
      - high
      - Fixed. The ring pair and the replica input are lvt PMOS in their own
-       wells. The tail keeps 0.39 V above saturation at the crossing at
-       ss_n40C_1v62.
+       wells, held on VW a little above the tails. The tail keeps 0.20 V
+       above saturation at the crossing at ss_n40C_1v62 on the extracted
+       core.
      - ring_gain bench prints tail_margin_v at every corner.
    * - C2
      - At ss_n40C_1v62 the CTAT cell can stay in its zero-current state.
@@ -165,8 +166,8 @@ Review of the changes made in the first cut
        lvt load conductance.
      - high
      - Fixed. The load is a native NMOS stack, linear over the swing, the
-       pair wells sit on VDD, and the CTAT share (about 38%) is tuned
-       against frequency (doc/notes.rst, attempts at temp_drift).
+       pair wells sit on VW, and the CTAT share (about 52%) is tuned
+       against frequency (Design notes, Attempts at missed limits).
      - drift bench, row temp_drift at tt, ss and ff.
    * - R2
      - The drift bench changed the temperature with ``option temp`` after
@@ -228,7 +229,7 @@ came from the first cut's own waveforms.
      - Confirmed by the load study: the native 16+2 pair with a shunt
        drifted 4.2 to 7.6% against 1.4 to 2.3% for the native pair alone,
        and at ss_125C_1v62, code 31, RDY never rose. No shunt is used.
-     - ``make loadstudy`` drift table (doc/notes.rst); drift bench, row
+     - ``make loadstudy`` drift table (Design notes, Temperature drift); drift bench, row
        temp_drift.
    * - S3
      - The converter's offset over the ring's crossing slope moves each CK
@@ -240,7 +241,7 @@ came from the first cut's own waveforms.
        converter's mismatch also acts through its load on the ring. The
        converter keeps its first-cut sizes.
      - phases row spacing_sigma on 30 samples; the d2s_spacing and
-       ck_spacing study benches, recorded in doc/notes.rst.
+       ck_spacing study benches, recorded in the Design notes.
    * - S4
      - Unshielded full-length ring tracks couple to their neighbours, the
        end tracks lack one, and the extracted core runs 12 to 31% slower.

@@ -103,10 +103,38 @@ VBL at the top of the OTA range at ss_125C_1v62
    ss_125C_1v62. A 7+2 stack gives 13 mV there.
 
 Supply sensitivity with the wells on VDD
-   With the pair wells on VDD, body effect makes the off device's threshold
-   follow the supply, and the frequency change from 1.62 to 1.98 V rose from
-   0.04 to 0.13% to 2.5 to 2.9% (drift bench, schematic). It is inside the
-   specification's 4% but above the plan's 0.5% target, and is not fixed.
+   With the pair wells on VDD the frequency change from 1.62 to 1.98 V rose
+   from 0.04 to 0.13% (first cut, wells on the tails) to 2.5 to 2.9% on the
+   schematic and 4.4 to 4.5% on the drawn core. A study on the extracted
+   netlist of the drawn core at tt and code 15 (gp_oscillator with its four
+   converters, the device bodies rewired in a copy) separated the terms:
+   4.55% as drawn, 5.01% without the converters, and 0.87% with the wells on
+   a fixed 1.8 V source. The rest is the tail current, which rose 1.1% over
+   the range (channel-length modulation of the uncascoded tails), less
+   0.3% from VREF. The term is the gate-to-well capacitance of the pair,
+   which falls as the wells rise with VDD. The wells now sit on VW, which a
+   standard-Vt follower in gp_replica_bias holds about 0.2 V above the tail
+   nodes, and the bench wellstudy prints the change with the wells on VW and
+   on VDD.
+
+Pair wells on the replica's tail node
+   The first VW was the replica's tail node itself, which keeps the wells at
+   the tails' DC level. The ring ran 9% faster than a study with the bodies
+   rewired had predicted, and the frequency fell 6.1 to 6.7% from -40 to
+   125 C (drift bench, tt and ss, extracted core). The tail ripple of about
+   0.1 V forward biased each source junction at its peaks, and where the
+   replica's input device runs in triode (ff at 125 C, VREP 60 mV under its
+   source) the wells' 0.45 pF sat on VREP: VBL was still moving 3.8 mV
+   after 2.3 us at ff and 125 C, the loop margin fell to 61.6 degrees at
+   tt, and the bias settled in 1.92 us at ss_125C_1v62 (limit 2 us). A
+   370 kOhm resistor between the tail node and the wells kept the
+   capacitance out of the loop (margin 62.2 to 82.1 degrees), but VBL still
+   drifted about 20 mV between 1.8 and 3.2 us at ss_125C_1v62, so the
+   phases bench found no settling time. The standard-Vt follower on its own
+   1 uA unit now sets the wells 0.22 to 0.38 V above the tails' DC level at
+   tt, ss and ff from -40 to 125 C (operating points of the follower and of
+   a pair device at the ring's current), more than the tail ripple of about
+   0.1 V, with no DC path into the replica.
 
 Device probes lost after extraction
    The gain and loop benches read the tail margins from device parameters
@@ -197,6 +225,35 @@ Converter current loads the ring
    oscillator 4.3% at tt, because the pair's input capacitance follows its
    current density, and raised the macro's supply current to about 109 uA
    on the drawn core. D6 was reverted.
+
+Slow CK edge from the output NOR
+   The first-cut converter drove CK from a NOR whose pull-up (w=0.42 l=1 in
+   series with the enable device) was made weak to set the threshold. CK
+   then took about 13 ns to swing, and reached VDD/2 about 12 ns after the
+   input crossing, although the pair node had crossed the NOR threshold
+   3.5 ns after it (a copy of d2s_spacing that saves the pair node, tt,
+   schematic). Every device behind the pair turned into timing error
+   across that edge. The threshold is now set by a small NOR on the pair
+   node, followed by two inverters that drive CK with a 0.84 ns rising and
+   a 0.25 ns falling edge (a copy of the phases bench that saves the clocks,
+   tt, extracted core).
+
+Pair node floating while disabled
+   With a plain sense inverter on the pair node, the node floated while EN
+   was low and the inverter drew 0.33 uA for each converter (d2s_levels,
+   idd_off_ua at tt). The trial moved the hold into the sense stage.
+
+Pair node pulled up while disabled
+   A PMOS that held the pair node at VDD until RDY forward-biased the
+   drain of the input device into its own n-well, which sits on the tail,
+   and current flowed on through the other input device and the mirror. The
+   macro drew 171 uA with EN low and 212 uA between EN and RDY, against
+   0.01 and 59 uA (the same copy of the phases bench read from t = 0, tt,
+   extracted core).
+   The rows of the phases bench did not see it, because they judge the
+   settled cycles. A pull-down on the pair node would instead have pulsed
+   CK0 and CK90 at RDY, because their pair nodes must rise after it. The
+   trial kept the hold in the sense NOR, as the first cut does.
 
 Layout
 ~~~~~~
@@ -312,6 +369,13 @@ Swing check masked by the previous pulse
    synthetic case weak_pulse (PH5 reaching 1.2 V in the last cycle) fails
    rotation_ok, where the old check passed it.
 
+d2s_levels duty cycle on a fast edge
+   With the converter of entry 13, the d2s_levels bench printed
+   ck_duty_pct as -7.19e5 at tt, because its measure of the next rising
+   edge starts at the first rising edge and found that same edge again.
+   No row holds the duty cycle. The measure now starts from the falling
+   edge.
+
 Attempts at missed limits
 -------------------------
 
@@ -350,12 +414,31 @@ Temperature drift (temp_drift, limit 6%)
       l=320 um: 5.43% at tt (code 15), 4.70% at ss_125C_1v62 (code 20) and
       4.77% at ff_n40C_1v98 (code 11) (``signoff run``, extracted core).
       The row is met, but not the plan's 3% target, because the CTAT tilt
-      was tuned against a node capacitance that held a MOS capacitor. It
-      has not been tuned again on the drawn core.
+      was tuned against a node capacitance that held a MOS capacitor.
+
+   The attempts below move the pair wells off VDD to meet supply_drift
+   (next section), and tune the CTAT share again on the drawn core. Each is
+   ``signoff sim signoff/gotphase.toml drift --corner
+   tt_027C_1v80,ss_125C_1v62,ff_n40C_1v98 --samples 0`` on the extracted
+   core, giving tt, ss and ff in that order, with the converter pair wells
+   still on the converter tails.
+
+   7. Wells on the replica's tail node, six CTAT units and 28 IREF units (a
+      share of about 44%), RSW l=272 um: 6.12% (code 13) and 6.66% (code
+      17), and the ff run failed because VBL had not settled at 125 C (see
+      the design failure above).
+   8. Wells on the standard-Vt follower, the same share and RSW: 8.45%
+      (code 9), 8.21% (code 13) and 6.79% (code 5). The frequency fell with
+      temperature at every corner.
+   9. Seven CTAT units and 24 IREF units (about 52%), RSW l=306 um: 2.73%
+      (code 14), 3.26% (code 19) and 1.69% (code 10).
+   10. Eight CTAT units and 21 IREF units (about 59%), RSW l=302 um: 1.45%
+       (code 14), 2.14% (code 19) and 1.69% (code 10), inside the plan's 3%
+       target at each process corner. This is the design as built.
 
 Supply drift (supply_drift, limit 4%)
-   The first cut met the row with 0.04 to 0.13%. It is now missed, and
-   stays open in signoff/pending. The attempts, each on the drift bench:
+   The first cut met the row with 0.04 to 0.13%. The drawn core with the
+   pair wells on VDD missed it. The attempts, each on the drift bench:
 
    1. Pair wells on VDD, schematic with 20 fF planned on each ring output
       and a w=4 l=2 MOS capacitor: 2.72% at tt, 2.55% at ss_125C_1v62 and
@@ -365,11 +448,13 @@ Supply drift (supply_drift, limit 4%)
    3. The same with RSW l=287 um (VREF 0.67 V): 4.27, 4.22 and 4.33%
       (``signoff sim ... drift``, extracted core), with the fast corner
       trimming to code 4, so RSW stays at 320 um.
-
-   The ring now follows ITAIL/(C VSW) closely, so anything that moves ITAIL
-   or the pair's switching with the supply shows in full. The likely terms,
-   not yet separated by a run, are the uncascoded PMOS tails (their drain
-   voltage moves with VDD) and the body effect of the pair wells on VDD.
+   4. The terms separated by a study (design failure "Supply sensitivity
+      with the wells on VDD"): the wells' gate-to-well capacitance made 3.7
+      of the 4.55%. With the wells on the tail level it fell to 0.80 and
+      0.79% at tt and ss (attempt 7 of the temperature drift), and with the
+      wells on the standard-Vt follower to 0.82, 0.81 and 0.88% (attempt 10,
+      ``signoff sim ... drift``, extracted core). What is left is the tail
+      current's own rise with VDD.
 
 Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    The whole sign-off run meets the binding row with 0.778 degree over 30
@@ -452,6 +537,93 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    sizes. A smaller pair offset at the same input capacitance, or a
    converter whose mismatch does not move the ring's load, is still needed
    for the 0.5 degree target and the stretch row.
+
+   Third revision, converter output stage. The converter's share was split from the ring's with a copy
+   of the ck_spacing bench that also times the O0 and O2 crossings, so that the
+   CK0 to CK90 spacing is the O0 to O2 spacing (ring part) plus the difference
+   of the two converter delays (converter part). On seeds 1 to 15 at tt
+   (``signoff sim ... --corner tt_027C_1v80 --samples 15 -j 3``, extracted
+   core), the first cut gave 0.699 degree, with 0.245 from the ring part and
+   0.715 from the converter part. Each converter's delay from its crossing to
+   CK was 12.2 ns with a sigma of 0.29 ns, against the 0.21 ns that the pair's
+   offset alone explains at the ring's slope.
+
+   The kit's mismatch models vary only the threshold, with matching constants
+   of 10.89 mV um for lvt PMOS, 5.86 mV um for standard PMOS, 5.46 mV um for lvt
+   NMOS and 3.36 mV um for NMOS (the kit's global model parameters, section
+   "Matching constants"). The lvt pair of 12 um2 has an offset sigma of 4.4 mV,
+   which is the floor for any lvt pair of that area.
+
+   =====  ================================================  ===========  ===========  ========  ========
+   No.    Converter                                         d2s_spacing  ck_spacing   CK delay  current
+   =====  ================================================  ===========  ===========  ========  ========
+   12     first cut                                         0.605        0.699        12.2 ns   16.0 uA
+   13     sense inverter, then a strong NOR on CK           0.300        0.501        5.7 ns    16.7 uA
+   14     13 with an lvt mirror and 97.5 kOhm in each       0.443                     8.6 ns    16.8 uA
+          source (res_high_po w=1 l=300)
+   15     13 with the pair at w=12 l=3 (36 um2)             0.253        (b)          7.1 ns    16.9 uA
+   16     13 with the pair at w=9 l=2 (18 um2)                           (c)          5.8 ns
+   17     13 with the mirror at w=3 l=3 and the sense       0.464                     6.4 ns    16.9 uA
+          inverter twice as wide
+   18     sense NOR, then two inverters                  0.376                     5.6 ns    16.7 uA
+   =====  ================================================  ===========  ===========  ========  ========
+
+   Every figure is a sigma in output degrees over seeds 1 to 15 at tt, with
+   ``signoff sim`` on the bench named and ``--samples 15``. d2s_spacing runs the
+   converters on their own (schematic), ck_spacing on gp_oscillator with the
+   extracted core. The CK delay is from the O0 crossing to CK0 at VDD/2 (on
+   ck_spacing where it was run, else on d2s_spacing), and the current is that of
+   the four converters.
+
+   (b) not run with mismatch. At nominal the CK frequency fell from 8.070 to
+   6.332 MHz (ck_spacing, ``--samples 0``), so the ring would leave the trim
+   window.
+
+   (c) not run with mismatch. At nominal the CK frequency fell to 7.554 MHz
+   (6.4% lower), which would push ss_125C_1v62 (code 25 on the extracted core)
+   past code 28.
+
+   With entry 13 the ring part stayed at 0.244 degree, within 0.017 degree of
+   the first cut on every seed, and the converter part fell to 0.424 degree. A
+   faster output stage therefore acts on the converter's own timing and does
+   not move the ring's load. A larger pair (15 and 16) loads the ring too much,
+   and a slower mirror (14 and 17) adds delay mismatch through its pole. Entry
+   18 replaced 13 because 13 could not hold the pair node while disabled (see
+   the design failures above). It keeps the first cut's threshold of about
+   0.6 V and the same CK delay on d2s_levels (3.0 ns at tt). Its d2s_spacing
+   figure is higher than 13's, by about 1.3 times the standard error of a sigma
+   taken over 15 seeds, and its ck_spacing was not run.
+
+   Entry 18 gave 0.739 degree on the 30 fixed seeds of the spacing_sigma row
+   (``signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80
+   --samples 30 -j 3``, extracted core), against 0.738 degree for the first cut
+   in the last whole sign-off run, so the row's figure did not move. Seeds 1 to
+   15 give 0.575 degree and seeds 16 to 30 give 0.850 degree, with seed 25 at
+   43.15 degrees and seed 19 at 43.83 degrees. On seeds 1 to 15 the PH0 to PH1
+   spacing follows the CK0 to CK90 spacing of entry 13 with a correlation of
+   0.85. The first cut's per-seed phases figures and the ck_spacing split on
+   seeds 16 to 30 have not been run, so it is not known yet whether the ring or
+   the converter sets the spread there. Entry 18 was not adopted, because it
+   did not move the row's figure and its sharp edges lengthen every run of the
+   macro, so the converter keeps its first-cut output stage.
+
+   At nominal tt and code 16 the phases bench gives 4.0327 MHz, 101.06 uA and a
+   start-up of 1.32 us with entry 18, against 4.0318 MHz, 103.24 uA and 1.33 us
+   for the first cut on the same drawn core (``--samples 0``). The strong CK
+   edges draw less crowbar current in the latch ring than the slow ones did. At
+   ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 the eight outputs run in
+   rotation with no stray edge, the spacings lie from 44.92 to 45.09 degrees,
+   the output frequency is 3.772, 3.564 and 4.544 MHz and the start-up at most
+   1.60 us (phases, ``--samples 0``, extracted core). The converter levels hold
+   at every corner, with the pair node reaching at least 1.147 V
+   (d2s_levels), and the macro draws at most 0.144 uA with EN low
+   (enable_low). A ck_spacing run takes about 2.4 min against 1.3 min with
+   the first cut, because the sharp CK edges shorten the time step.
+
+   The pair's offset remains the largest term. A standard-Vt or NMOS input
+   would halve it at the same capacitance, but the standard-Vt pair ran out of
+   tail headroom at ss_n40C_1v62 (trial T1), and an NMOS pair needs inputs
+   above its threshold.
 
 Run time
 --------

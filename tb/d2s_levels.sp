@@ -73,7 +73,7 @@ let tnext = -1
 let tcross = -1
 meas tran trise when v(ck)=$&vmid rise=1 from=1u
 meas tran tfall when v(ck)=$&vmid fall=1 from=$&trise
-meas tran tnext when v(ck)=$&vmid rise=1 from=$&trise
+meas tran tnext when v(ck)=$&vmid rise=1 from=$&tfall
 meas tran tcross when v(inp)=v(inn) rise=1 from=1u
 
 * disabled output and currents
