@@ -434,7 +434,15 @@ Temperature drift (temp_drift, limit 6%)
       (code 14), 3.26% (code 19) and 1.69% (code 10).
    10. Eight CTAT units and 21 IREF units (about 59%), RSW l=302 um: 1.45%
        (code 14), 2.14% (code 19) and 1.69% (code 10), inside the plan's 3%
-       target at each process corner. This is the design as built.
+       target at each process corner.
+   11. The same share with the converter pair wells moved to VDD for the
+       fast, hot corners (Crossed corners below) and RSW l=318 um to
+       centre the trim again: 3.17% (code 15), 3.31% (code 20) and 5.32%
+       (code 10). The lighter converter input left the frequency rising
+       with temperature.
+   12. Seven CTAT units and 24 IREF units (about 52%), RSW l=322 um: 1.60%
+       (code 15), 2.44% (code 20) and 1.86% (code 10). This is the design
+       as built, inside the plan's 3% target at each process corner.
 
 Supply drift (supply_drift, limit 4%)
    The first cut met the row with 0.04 to 0.13%. The drawn core with the
@@ -455,6 +463,14 @@ Supply drift (supply_drift, limit 4%)
       wells on the standard-Vt follower to 0.82, 0.81 and 0.88% (attempt 10,
       ``signoff sim ... drift``, extracted core). What is left is the tail
       current's own rise with VDD.
+   5. The design as built (attempt 12 of the temperature drift), with the
+      converter pair wells on VDD: 1.40, 1.35 and 1.53%. The converter
+      inputs on O0 and O2 now carry the same gate-to-well term as the ring
+      pair once did, at a smaller share of the node. The study bench
+      wellstudy (``signoff sim signoff/gotphase.toml wellstudy --corner
+      tt_027C_1v80 --samples 0``, code 16, extracted core, with attempt 10's
+      share and RSW l=302 um) gave 1.39% with the ring wells on VW and 5.00%
+      with them on VDD.
 
 Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    The whole sign-off run meets the binding row with 0.778 degree over 30
@@ -624,6 +640,287 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    would halve it at the same capacitance, but the standard-Vt pair ran out of
    tail headroom at ss_n40C_1v62 (trial T1), and an NMOS pair needs inputs
    above its threshold.
+
+Crossed corners
+---------------
+
+The four corners that sign-off holds pair slow transistors with high
+passives and fast transistors with low passives, at one supply each. The
+configuration signoff/crossed/gotphase_crossed.toml includes
+signoff/gotphase.toml whole, with its rows, benches and drawn cells, and adds
+the thirteen corners below. CI does not run it, because ``make test`` only
+runs the configurations directly in signoff/. You run it with
+``make crossed`` (build/crossed/), which calls ``signoff sim
+signoff/crossed/gotphase_crossed.toml BENCH --corner NAMES --samples 0 -j 3``
+for the block benches and phases at every crossed corner and for trim at
+four of them. It takes about 75 minutes on three cores. With ``--corner``,
+every row is judged at the named corners, including supply_current, which
+the specification holds at typical alone, so its figures at crossed corners
+are given for information only.
+
+Every figure below comes from the extracted core (gp_ring, gp_replica_bias
+and gp_latch_ring, capacitance only) with gp_bias, gp_d2s and gp_buffer on
+the schematic, as signoff sim prints it. No mismatch samples were run.
+
+=======================  =======  ======  ======  ====  ====
+Corner                   Process  VDD     Temp    Res   Cap
+=======================  =======  ======  ======  ====  ====
+ss_n40C_1v98             ss       1.98 V  -40 C   high  high
+ff_125C_1v62             ff       1.62 V  125 C   low   low
+ff_125C_1v98             ff       1.98 V  125 C   low   low
+ss_n40C_1v62_rc_low      ss       1.62 V  -40 C   low   low
+ss_125C_1v62_rc_low      ss       1.62 V  125 C   low   low
+ff_n40C_1v98_rc_high     ff       1.98 V  -40 C   high  high
+ff_125C_1v62_rc_high     ff       1.62 V  125 C   high  high
+tt_027C_1v80_rhigh_clow  tt       1.80 V  27 C    high  low
+tt_027C_1v80_rlow_chigh  tt       1.80 V  27 C    low   high
+sf_n40C_1v62             sf       1.62 V  -40 C   typ   typ
+fs_n40C_1v62             fs       1.62 V  -40 C   typ   typ
+sf_125C_1v62             sf       1.62 V  125 C   typ   typ
+fs_125C_1v62             fs       1.62 V  125 C   typ   typ
+=======================  =======  ======  ======  ====  ====
+
+The skewed processes are run at the low supply only, where headroom is
+smallest, and with typical passives.
+
+First run
+~~~~~~~~~
+
+The tables of the first run are from the cells before the fixes below and
+before the well bias change (ring pair wells on VDD, CTAT share 38%, RSW
+l=320 um). A figure in bold misses its row.
+
+Block benches (``signoff sim signoff/crossed/gotphase_crossed.toml
+ring_gain d2s_levels latch_ring loop bias enable_low --corner NAMES
+--samples 0 -j 3``):
+
+=======================  ==========  ===========  =============  ==========  ===========  =============  =============  ============
+Corner                   Stage gain  Tail margin  Pair high      CK low      CK high      Trim step      Idle current   IREF pin
+=======================  ==========  ===========  =============  ==========  ===========  =============  =============  ============
+Row                      >= 2.5                   >= 1.0 V       <= 0.1 V    >= 1.55 V    <= 2.5%        <= 1.0 uA      <= 0.1 V
+ss_n40C_1v98             7.62        0.404 V      1.427          0.0000      1.980        2.27           0.000          0.007
+ff_125C_1v62             3.38        0.543 V      **0.981**      0.0003      1.620        2.07           **2.846**      0.010
+ff_125C_1v98             3.46        0.849 V      **0.981**      0.0082      1.980        2.05           **5.580**      0.009
+ss_n40C_1v62_rc_low      5.96        0.182 V      1.419          0.0000      1.620        2.29           0.000          0.008
+ss_125C_1v62_rc_low      3.76        0.381 V      1.147          0.0001      1.620        2.24           0.122          0.014
+ff_n40C_1v98_rc_high     7.37        0.533 V      1.266          0.0000      1.980        2.27           0.002          0.005
+ff_125C_1v62_rc_high     4.02        0.488 V      **0.981**      0.0003      1.620        2.07           **2.846**      0.010
+tt_027C_1v80_rhigh_clow  5.40        0.430 V      1.231          0.0000      1.800        2.27           0.009          0.008
+tt_027C_1v80_rlow_chigh  4.61        0.485 V      1.231          0.0000      1.800        2.27           0.009          0.008
+sf_n40C_1v62             6.23        0.122 V      1.463          0.0000      1.620        2.28           0.001          0.007
+fs_n40C_1v62             6.37        0.316 V      1.209          0.0000      1.620        2.29           0.000          0.008
+sf_125C_1v62             3.79        0.341 V      1.198          0.0001      1.620        2.24           0.291          0.011
+fs_125C_1v62             3.84        0.537 V      **0.931**      0.0009      1.620        2.19           **1.374**      0.013
+=======================  ==========  ===========  =============  ==========  ===========  =============  =============  ============
+
+The columns are the rows ring_stage_gain, converter_swing,
+converter_clock_low, converter_clock_high, trim_step, disabled_current and
+disabled_iref_pin. The tail margin of the ring (ring_gain) has no row.
+disabled_phases_low and disabled_phases_high are met at every corner
+(0.35 mV at most).
+
+=======================  =============  ==============  ================  =============  ===================
+Corner                   Loop PM (deg)  Loop gain (dB)  Swing error (mV)  Settling (us)  Latch spacing (deg)
+=======================  =============  ==============  ================  =============  ===================
+Row                      >= 60
+ss_n40C_1v98             82.2           26.3            -2.5              0.90           44.99 to 45.03
+ff_125C_1v62             77.3           40.4            -1.1              1.25           44.99 to 45.02
+ff_125C_1v98             78.5           43.7            -2.1              1.30           44.99 to 45.02
+ss_n40C_1v62_rc_low      66.4           51.2            -0.2              1.04           **void**
+ss_125C_1v62_rc_low      79.8           36.5            0.6               1.36           **void**
+ff_n40C_1v98_rc_high     138.7          1.8             -29.5             0.75           45.00 to 45.02
+ff_125C_1v62_rc_high     68.6           41.7            -2.1              1.06           44.99 to 45.02
+tt_027C_1v80_rhigh_clow  63.9           34.9            -1.9              1.01           44.99 to 45.03
+tt_027C_1v80_rlow_chigh  71.2           49.8            -1.0              1.03           44.99 to 45.03
+sf_n40C_1v62             83.7           19.1            -3.1              1.17           **void**
+fs_n40C_1v62             61.2           47.6            -0.9              1.08           44.99 to 45.03
+sf_125C_1v62             79.8           42.7            -0.3              1.20           44.99 to 45.03
+fs_125C_1v62             68.7           43.0            -1.9              1.18           44.99 to 45.03
+=======================  =============  ==============  ================  =============  ===================
+
+The loop columns come from the loop bench, whose only row is
+loop_stability. The latch ring bench (latch_ring) has no row. Its spacings
+are held to the specification's 42.5 to 47.5 degrees here, and every run
+that completed reports rotation_ok = 1. The phase margin of 138.7 degrees
+at ff_n40C_1v98_rc_high meets the row but has no meaning, because the loop
+no longer regulates there (see below).
+
+The whole macro at code 16 (``signoff sim
+signoff/crossed/gotphase_crossed.toml phases --corner NAMES --samples 0
+-j 2``):
+
+=======================  ==========  ================  ========  ========  =============  ===========  ==========
+Corner                   Output      Spacing           Rotation  Start-up  Bias settled   Stray edges  Supply
+=======================  ==========  ================  ========  ========  =============  ===========  ==========
+Row                                  42.5 to 47.5 deg  1         <= 4 us   <= 2 us        0
+ss_n40C_1v98             3.938 MHz   44.98 to 45.02    1         1.29 us   0.99 us        0            104.7 uA
+ff_125C_1v62             4.114 MHz   44.99 to 45.03    1         1.48 us   1.29 us        0            104.6 uA
+ff_125C_1v98             4.282 MHz   44.99 to 45.02    1         1.33 us   1.34 us        **32**       122.8 uA
+ss_n40C_1v62_rc_low      4.174 MHz   44.96 to 45.05    1         1.44 us   1.14 us        0            100.6 uA
+ss_125C_1v62_rc_low      4.011 MHz   44.99 to 45.04    1         1.54 us   1.39 us        0            99.1 uA
+ff_n40C_1v98_rc_high     4.263 MHz   44.98 to 45.02    1         1.14 us   0.83 us        0            109.1 uA
+ff_125C_1v62_rc_high     3.641 MHz   44.99 to 45.02    1         1.45 us   1.13 us        0            100.3 uA
+tt_027C_1v80_rhigh_clow  3.795 MHz   44.99 to 45.02    1         1.31 us   0.98 us        0            101.1 uA
+tt_027C_1v80_rlow_chigh  4.289 MHz   44.98 to 45.03    1         1.36 us   1.09 us        0            105.6 uA
+sf_n40C_1v62             4.239 MHz   44.96 to 45.07    1         1.54 us   1.27 us        0            99.7 uA
+fs_n40C_1v62             3.664 MHz   44.99 to 45.02    1         1.43 us   1.08 us        0            98.2 uA
+sf_125C_1v62             4.043 MHz   44.98 to 45.04    1         1.44 us   1.26 us        0            99.3 uA
+fs_125C_1v62             3.577 MHz   44.99 to 45.03    1         1.55 us   1.24 us        0            98.3 uA
+=======================  ==========  ================  ========  ========  =============  ===========  ==========
+
+The rows are spacing, function, startup, bias_startup and no_stray_edges.
+The supply current is for information, since supply_current holds only at
+typical.
+
+The trim search ran where the output at code 16 lies farthest from 4 MHz:
+the three slowest crossings and the fastest one (``signoff sim
+signoff/crossed/gotphase_crossed.toml trim --corner NAMES --samples 0
+-j 2``). The rows are trim_window (codes 3 to 28) and freq_trimmed (3.94
+to 4.06 MHz).
+
+=======================  =========  ==========
+Corner                   Best code  Output
+=======================  =========  ==========
+ff_125C_1v62_rc_high     24         4.003 MHz
+fs_125C_1v62             26         4.017 MHz
+fs_n40C_1v62             22         3.978 MHz
+tt_027C_1v80_rlow_chigh  11         3.985 MHz
+=======================  =========  ==========
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Converter pair high level at fast and hot corners (converter_swing)
+   With the pair's wells on the tail, the pair node reached only 0.981 V at
+   ff_125C_1v62, ff_125C_1v98 and ff_125C_1v62_rc_high, and 0.931 V at
+   fs_125C_1v62 (d2s_levels). With the input low the pair node follows the
+   tail, which sits one lvt source-gate voltage above the input, and that
+   voltage is smallest with fast PMOS at 125 C (threshold 0.11 V at
+   fs_125C_1v62, schematic operating point). The wells now sit on VDD, so
+   body effect raises the threshold to 0.26 V there. The pair node then
+   reaches 1.051 V at fs_125C_1v62, 1.095 V at ff_125C_1v62 and 1.155 V at
+   ff_125C_1v98, and 1.335, 1.452, 1.236 and 1.388 V at tt_027C_1v80,
+   ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98, with CK levels within 1.5
+   mV of the rails (``signoff sim signoff/crossed/gotphase_crossed.toml
+   d2s_levels enable_low --corner ... --samples 0``). The cost is headroom
+   at cold. With both inputs at 0.48 V, the tail keeps 0.098 V above its
+   saturation voltage at ss_n40C_1v62 and 0.056 V at sf_n40C_1v62, against
+   0.162 and 0.112 V before (schematic operating point of one converter).
+   Narrower and longer pairs of the same area (w=3 l=4) gave 1.099 V at
+   fs_125C_1v62 but left no margin at sf_n40C_1v62, so they were not used.
+
+   At tt_027C_1v80 the phases bench with both fixes gives spacings of 44.98
+   to 45.03 degrees, rotation, start-up in 1.32 us, no stray edges and 104.2
+   uA, within supply_current (``signoff sim
+   signoff/crossed/gotphase_crossed.toml phases --corner
+   tt_027C_1v80,ff_125C_1v98 --samples 0``). Its waveforms from t = 0 show
+   PH0 to PH3 at VSS and PH4 to PH7 at VDD until the start, PH0 rising first
+   at 1.05 us and no edge out of turn.
+
+   The converter's input load on the ring also falls. The macro at code 16
+   runs at 4.143 MHz at tt_027C_1v80 against 4.03 MHz before, and at
+   4.501 MHz against 4.282 MHz at ff_125C_1v98 (phases, extracted core).
+   The trim search at ff_n40C_1v98 then finds code 5
+   (3.990 MHz, against code 7 before), two codes inside trim_window, with
+   VBL at 0.53 V. The spacing mismatch row
+   (30 samples at tt) has not been run since, and must be before the change
+   is taken.
+
+Idle current at fast and hot corners (disabled_current)
+   With EN low the macro drew 5.58 uA at ff_125C_1v98, 2.85 uA at
+   ff_125C_1v62 and 1.37 uA at fs_125C_1v62 (enable_low). A run with one
+   supply for each block at ff_125C_1v98 put 5.18 uA in the eight phase
+   buffers, 0.16 uA in the converters, 0.11 uA in the replica, 0.10 uA in
+   gp_bias and 0.06 uA in the latch ring. The buffers' PMOS at l=0.15 leak
+   224 nA/um there, against 8.2 nA/um at l=0.18 and 0.04 nA/um at l=0.25,
+   while their drive at ss_n40C_1v62 falls by 19% and 42% (single-device
+   operating points). Both buffer PMOS are now l=0.18, 1.25 times as wide
+   (w=1.9 and 7.5). The macro then draws 0.502 uA at ff_125C_1v98, 0.384 uA
+   at ff_125C_1v62 and 0.418 uA at fs_125C_1v62, and 0.005, 0.0003, 0.065
+   and 0.0007 uA at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and
+   ff_n40C_1v98, with PH0 to PH3 within 4 uV of VSS and PH4 to PH7 at VDD.
+
+Latch ring bench window
+   The latch_ring bench voided at ss_n40C_1v62_rc_low, ss_125C_1v62_rc_low
+   and sf_n40C_1v62, because the search for the last output's next rise ran
+   past the 4.0 us stop (the first PH0 rise after 2.7 us came at 2.783 us).
+   The circuit ran in rotation with spacings of 44.99 to 45.05 degrees in
+   those runs. With the fixed cells, the search at the locked corner
+   ss_n40C_1v62 also ends at 4.0017 us. The bench now stops at 4.1 us and
+   keeps its window. Its waveforms from t = 0 at ss_n40C_1v62 show the
+   recovery from Q = 1010 within the first 0.15 us and every output's next
+   rise before 4.1 us. With both fixes above, the spacings are 44.98 to
+   45.05 degrees with rotation_ok = 1 at the three crossings and at the four
+   locked corners (``signoff sim signoff/crossed/gotphase_crossed.toml
+   latch_ring --corner ... --samples 0``).
+
+Stray edges at ff_125C_1v98 (no_stray_edges)
+   The macro gave 32 stray edges at ff_125C_1v98. Every PH output toggled
+   four times within 35 ns of RDY (1.20 to 1.24 us), then ran in rotation.
+   A run with the clocks probed showed the cause. At RDY the start clamps
+   hold O0P and O2P at VSS, and O0N carries no current, so both inputs of
+   the CK0 and CK180 converters sit near VSS. Stage 1 and 2 are then
+   balanced, and O2N reaches only 0.22 V, because VBL is high (1.1 V) and
+   the load strong at this corner. Every converter's pair node sits at
+   about 0.60 V, at the output stage's threshold, so all four clocks rise
+   together to between 0.6 and 1.6 V while the clears let go, and the latch
+   ring runs free until the ring's swing builds up. The design relies on
+   the clamp state giving CK180 and CK270 high and CK0 and CK90 low, which
+   holds at every other corner run. With both cell fixes above, the same
+   bench gives 0 stray edges at ff_125C_1v98 and at tt_027C_1v80, and the
+   waveforms from t = 0 show PH0 rising first. The handoff still depends on
+   where a converter with equal inputs settles, so the case stays listed.
+   A lasting fix puts a defined differential on O0 during the clamp (in
+   gp_ring), or holds the clocks for a few stage delays after the clamps
+   let go.
+
+Replica loop out of regulation at ff_n40C_1v98_rc_high
+   The loop bench gave a loop gain of 1.8 dB and VREP 29.5 mV under VREF.
+   High resistors raise VREF to 0.830 V (0.704 V at ff_n40C_1v98), and the
+   fast native diode stack alone then carries 4.39 of the 6.02 uA tail at
+   VREP = 0.804 V. To shed current, VBL must fall to about 0.52 V, but the
+   OTA's native output device (gate at VREF, source at the 0.443 V tail)
+   enters triode below about 0.63 V (vds 0.08 V against vdsat 0.18 V,
+   schematic operating point). The floor of the OTA output follows VREF,
+   and the load's need falls as VREF rises, so the two cross at this corner.
+   The ring still runs in rotation there, at 4.263 MHz at code 16. The same
+   floor lowers the DC loop gain to 19.1 dB at sf_n40C_1v62 and 26.3 dB at
+   ss_n40C_1v98. Lowering the OTA floor, weakening the diode share of the
+   load, or deriving ISW from the resistor so that VREF follows it less
+   would each remove it.
+
+Rows kept from these cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+
+Two fixed cases are kept as rows of signoff/gotphase.toml on short benches
+at a locked corner: converter_swing_hot (d2s_levels at ff_n40C_1v98 with at
+= {temp = 125, vdd = 1.62}) and disabled_current_hot (enable_low at
+ff_n40C_1v98 with at = {temp = 125, vdd = 1.98}). Each adds one run of about
+10 s. On the fixed cells they give 1.095 V and 0.502 uA (``signoff sim
+signoff/gotphase.toml d2s_levels enable_low --samples 0``). The cells before
+the fixes gave 0.981 V and 5.58 uA under the same conditions (ff_125C_1v62
+and ff_125C_1v98, whose passives do not enter these benches). The skewed
+processes (fs_125C_1v62 for the converter) and the crossed passives can't be
+reached by ``at`` and stay listed here, as do the stray edges, the replica
+loop and the trim reach.
+
+Not run in the first run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+No mismatch sample was run at any crossed corner. The drift bench, the
+converter and clock spacing benches and the drawn-cell configurations
+(gp_ring, gp_replica_bias, gp_latch_ring) were not run at crossed corners.
+After the two cell fixes, only d2s_levels, enable_low and latch_ring were
+run at the crossings and locked corners named above, phases at tt_027C_1v80
+and ff_125C_1v98, and trim at ff_n40C_1v98. Of the drawn-cell rows that
+load the converters or buffers, ring_quadrature (0.020 degree, ``signoff sim
+signoff/gp_ring.toml ring_quadrature --corner tt_027C_1v80 --samples 0``)
+and latch_spacing (0.016 degree, ``signoff sim signoff/gp_latch_ring.toml
+latch_spacing --corner tt_027C_1v80 --samples 0``) were run at tt_027C_1v80
+alone. The whole ``make test`` was not run on the fixed cells.
+
+SECOND_RUN_PLACEHOLDER
 
 Run time
 --------
