@@ -37,8 +37,8 @@ xfb mirp VFB ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58
 xref VBL ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfb
 xmirp mirp mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, keeps xfb saturated at ss_n40C_1v62 and VBL up to 1.45 V at 1.62 V
 xoutp VBL mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmirp
-xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ dominant pole, 0.5 pF
-xzero VBL vz VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ about 47 kOhm, a zero near 7 MHz
+xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole, 0.8 pF, for 63 degrees or more with VREF at about 0.76 V
+xzero VBL vz VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ about 47 kOhm, a zero near 4 MHz
 
 * Clamp VBL while disabled
 xclamp VBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -136,6 +136,17 @@ Pair wells on the replica's tail node
    a pair device at the ring's current), more than the tail ripple of about
    0.1 V, with no DC path into the replica.
 
+Loop margin with the higher swing
+   With RSW at 322 um (VREF about 0.76 V at tt, against 0.65 V at 272 um)
+   the replica loop kept only 57.6 degrees at tt and 59.5 degrees at
+   ff_n40C_1v98, and 54.7 degrees at tt with high resistors and low
+   capacitors (loop bench, extracted core). A 0.65 pF MIM capacitor gave
+   62.1, 63.7 and 59.0 degrees. At 0.8 pF the loop keeps 66.7 degrees at tt,
+   67.9 at ff_n40C_1v98, 79.7 at ss_125C_1v62 and 82.9 at ss_n40C_1v62, and
+   63.4 at the crossed corner, while the bias still settles in 1.22 us at
+   ss_125C_1v62 (``signoff sim signoff/crossed/gotphase_crossed.toml loop
+   --corner ... --samples 0`` and the phases bench, extracted core).
+
 Device probes lost after extraction
    The gain and loop benches read the tail margins from device parameters
    (@m...[vdsat]), which the extracted netlist renumbers. Each bench now
@@ -622,6 +633,12 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    the converter sets the spread there. Entry 18 was not adopted, because it
    did not move the row's figure and its sharp edges lengthen every run of the
    macro, so the converter keeps its first-cut output stage.
+
+   With the design as built (ring pair wells on VW, converter pair wells on
+   VDD, CTAT share about 52%, RSW l=322 um) the same 30 seeds give 0.642
+   degree (``signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80
+   --samples 30``, extracted core). No breakdown was run to say which of
+   the changes moved it. The stretch row (0.4 degree) stays missed.
 
    At nominal tt and code 16 the phases bench gives 4.0327 MHz, 101.06 uA and a
    start-up of 1.32 us with entry 18, against 4.0318 MHz, 103.24 uA and 1.33 us
