@@ -39,8 +39,9 @@ Ring and replica
 * The OTA has a native NMOS pair (w=4 l=5) on three 1 uA tail units and an
   lvt PMOS mirror (w=8 l=4) that drives VBL directly. A PMOS OTA with a
   follower lost regulation at hot once VREF was tilted against temperature.
-  The dominant pole is a 0.5 pF MIM capacitor with a 47 kOhm res_high_po in
-  series on VBL.
+  The dominant pole is a 0.8 pF MIM capacitor with a 47 kOhm res_high_po in
+  series on VBL. At 0.5 pF the margin fell to 57.6 degrees at tt once VREF
+  rose to about 0.76 V.
 * RDY compares a third native device on VREF, which shares the OTA tail,
   with a quarter of a VBP unit. It carries its share only once VREP is
   within a few tens of millivolts of VREF. A switch in series closes once

@@ -398,16 +398,16 @@ Temperature drift (temp_drift, limit 6%)
    converters, code 16, 1.8 V, schematic with 20 fF planned on each ring
    output) compared the loads on the final pair, OTA and CTAT share:
 
-   ====================  ==========  =====  =====  =====
-   Load                  Converters  tt     ss     ff
-   ====================  ==========  =====  =====  =====
-   first cut (lvt)       on          6.47%  10.74% 2.29%
-   first cut (lvt)       off         5.48%  8.18%  2.82%
-   native 8+2            on          2.09%  1.40%  2.27%
-   native 8+2            off         2.64%  1.97%  2.04%
-   native 16+2, shunt    on          5.75%  4.18%  7.57%
-   native 16+2, shunt    off         6.29%  5.26%  7.46%
-   ====================  ==========  =====  =====  =====
+   ==================  ==========  =====  ======  =====
+   Load                Converters  tt     ss      ff
+   ==================  ==========  =====  ======  =====
+   first cut (lvt)     on          6.47%  10.74%  2.29%
+   first cut (lvt)     off         5.48%  8.18%   2.82%
+   native 8+2          on          2.09%  1.40%   2.27%
+   native 8+2          off         2.64%  1.97%   2.04%
+   native 16+2, shunt  on          5.75%  4.18%   7.57%
+   native 16+2, shunt  off         6.29%  5.26%   7.46%
+   ==================  ==========  =====  ======  =====
 
    The attempts, each on the drift bench or a study run at tt and code 16:
 
@@ -537,17 +537,17 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    converters and the latch ring), with ``signoff sim ... --samples N`` at
    tt:
 
-   =====  ==================================================  ==========  ========
-   No.    Converter                                           d2s_spacing  current
-   =====  ==================================================  ==========  ========
-   5      first cut (lvt pair w=6 l=2, mirror w=2 l=2)        0.578       12.8 uA
-   6      polarity swapped, 5 uA (C1)                         0.521 (a)   25 uA
-   7      lvt mirror w=2 l=0.5 with 71 kOhm, 4 uA (D1)         0.723
-   8      resistor-loaded preamplifier, then comparator (S1)  0.571
-   9      5 uA, lvt mirror w=2 l=2 with 62 kOhm (D5)          0.428       27.5 uA
-   10     D5 with a weaker first inverter, 52 kOhm (D6)       0.447       21.7 uA
-   11     D6 at 3 uA, 52 or 85 kOhm (T3, T4)                  0.562/0.589
-   =====  ==================================================  ==========  ========
+   ===  ==================================================  ===========  =======
+   No.  Converter                                           d2s_spacing  current
+   ===  ==================================================  ===========  =======
+   5    first cut (lvt pair w=6 l=2, mirror w=2 l=2)        0.578        12.8 uA
+   6    polarity swapped, 5 uA (C1)                         0.521 (a)    25 uA
+   7    lvt mirror w=2 l=0.5 with 71 kOhm, 4 uA (D1)        0.723
+   8    resistor-loaded preamplifier, then comparator (S1)  0.571
+   9    5 uA, lvt mirror w=2 l=2 with 62 kOhm (D5)          0.428        27.5 uA
+   10   D5 with a weaker first inverter, 52 kOhm (D6)       0.447        21.7 uA
+   11   D6 at 3 uA, 52 or 85 kOhm (T3, T4)                  0.562/0.589
+   ===  ==================================================  ===========  =======
 
    (a) on ck_spacing, 12 seeds. The sigma is in output degrees over 30 seeds
    unless noted, and the current is that of the four converters.
@@ -592,7 +592,7 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    16     13 with the pair at w=9 l=2 (18 um2)                           (c)          5.8 ns
    17     13 with the mirror at w=3 l=3 and the sense       0.464                     6.4 ns    16.9 uA
           inverter twice as wide
-   18     sense NOR, then two inverters                  0.376                     5.6 ns    16.7 uA
+   18     sense NOR, then two inverters                     0.376                     5.6 ns    16.7 uA
    =====  ================================================  ===========  ===========  ========  ========
 
    Every figure is a sigma in output degrees over seeds 1 to 15 at tt, with
@@ -937,7 +937,100 @@ and latch_spacing (0.016 degree, ``signoff sim signoff/gp_latch_ring.toml
 latch_spacing --corner tt_027C_1v80 --samples 0``) were run at tt_027C_1v80
 alone. The whole ``make test`` was not run on the fixed cells.
 
-SECOND_RUN_PLACEHOLDER
+Second run, design as built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the well bias change, the new CTAT share and RSW l=322 um, ``make
+crossed`` was run again (block benches and phases at every crossed corner,
+trim at four), with the replica's MIM capacitor still at 0.5 pF. Every row
+is met at every crossed corner except the two below.
+
+=======================  ==========  ===========  =========  =========  =========  ========  ==========  ============  ==============
+Corner                   Stage gain  Tail margin  Pair high  Trim step  Idle       Loop PM   Loop gain   Swing error   Latch spacing
+=======================  ==========  ===========  =========  =========  =========  ========  ==========  ============  ==============
+Row                      >= 2.5                   >= 1.0 V   <= 2.5%    <= 1.0 uA  >= 60
+ss_n40C_1v98             6.30        0.568 V      1.526      2.27       0.000      73.9      29.8 dB     -2.1 mV       44.99 to 45.03
+ff_125C_1v62             2.94        0.674 V      1.095      2.07       0.389      80.6      26.1 dB     0.8 mV        44.99 to 45.02
+ff_125C_1v98             2.79        1.046 V      1.155      2.05       0.507      78.1      40.3 dB     -1.4 mV       45.00 to 45.02
+ss_n40C_1v62_rc_low      5.49        0.262 V      1.452      2.29       0.000      65.3      49.4 dB     0.0 mV        44.99 to 45.05
+ss_125C_1v62_rc_low      3.48        0.505 V      1.236      2.24       0.065      80.5      24.2 dB     2.6 mV        44.99 to 45.04
+ff_n40C_1v98_rc_high     5.72        0.720 V      1.388      2.27       0.001      93.0      **9.3 dB**  **-11.1 mV**  45.00 to 45.02
+ff_125C_1v62_rc_high     3.19        0.652 V      1.095      2.07       0.390      74.0      40.6 dB     -1.0 mV       44.99 to 45.02
+tt_027C_1v80_rhigh_clow  4.48        0.585 V      1.335      2.27       0.005      **54.7**  45.7 dB     -1.2 mV       44.99 to 45.02
+tt_027C_1v80_rlow_chigh  4.03        0.620 V      1.335      2.27       0.005      64.3      49.2 dB     -0.8 mV       44.99 to 45.02
+sf_n40C_1v62             5.46        0.216 V      1.486      2.28       0.001      78.9      26.4 dB     -1.6 mV       44.98 to 45.05
+fs_n40C_1v62             5.55        0.417 V      1.283      2.29       0.000      **58.6**  45.9 dB     -0.8 mV       44.99 to 45.03
+sf_125C_1v62             3.24        0.484 V      1.278      2.24       0.162      82.1      36.0 dB     0.8 mV        44.99 to 45.04
+fs_125C_1v62             3.22        0.679 V      1.050      2.19       0.430      71.3      33.0 dB     -0.6 mV       44.99 to 45.02
+=======================  ==========  ===========  =========  =========  =========  ========  ==========  ============  ==============
+
+The figures come from ``make crossed`` (``signoff sim
+signoff/crossed/gotphase_crossed.toml ring_gain d2s_levels latch_ring loop
+bias enable_low --samples 0 -j 3``, extracted core). The converter clock
+levels are within 1.5 mV of the rails at every crossing, the IREF pin sits
+at 14 mV or less with EN low, and the rows converter_swing_hot and
+disabled_current_hot read 1.050 V and 0.515 uA at worst.
+
+Loop margin at tt with high resistors and low capacitors, and at fs_n40C_1v62
+   The loop kept 54.7 and 58.6 degrees there, and 57.6 degrees at the
+   locked tt corner. This is the design failure "Loop margin with the
+   higher swing" above. With the MIM capacitor at 0.8 pF the loop keeps
+   63.4 and 67.4 degrees at these two crossings (``signoff sim
+   signoff/crossed/gotphase_crossed.toml loop --corner ... --samples 0``,
+   extracted core). The other crossings were not run again at 0.8 pF.
+
+Replica loop at its floor at ff_n40C_1v98_rc_high (listed, open)
+   The loop gain is 9.3 dB and VREP sits 11.1 mV under VREF at code 16, as
+   in the first run. High resistors raise VREF (0.73 V), the fast native
+   load then needs VBL near 0.58 V, and the OTA's output device leaves
+   saturation there. The ring still runs in rotation at this crossing. The
+   case stays listed: lowering the OTA floor (a lower-threshold or folded
+   output) or a load that needs a higher VBL at fast corners would remove
+   it, and neither was tried.
+
+Stray edges at ff_125C_1v98 (listed)
+   The phases bench gives no stray edge at ff_125C_1v98 or at any other
+   crossing with the design as built (table below). The hand-off at RDY
+   still rests on converters whose inputs both sit near VSS under the start
+   clamp, so the case stays listed. Holding the clocks for a few stage
+   delays after the clamps let go, or a defined differential on O0 during
+   the clamp, would remove the dependence. Neither was tried.
+
+The whole macro at code 16 runs in rotation at every crossing, with no
+stray edge (``signoff sim signoff/crossed/gotphase_crossed.toml phases
+--samples 0 -j 3``, extracted core, MIM capacitor at 0.5 pF). The supply
+current is for information only.
+
+=======================  =========  ================  ========  ========  ============  ===========  ========
+Corner                   Output     Spacing           Rotation  Start-up  Bias settled  Stray edges  Supply
+=======================  =========  ================  ========  ========  ============  ===========  ========
+Row                                 42.5 to 47.5 deg  1         <= 4 us   <= 2 us       0
+ss_n40C_1v98             3.734 MHz  44.98 to 45.02    1         1.19 us   0.87 us       0            106.9 uA
+ff_125C_1v62             4.334 MHz  44.99 to 45.03    1         1.37 us   1.11 us       0            105.6 uA
+ff_125C_1v98             4.415 MHz  44.99 to 45.02    1         1.34 us   1.13 us       0            117.6 uA
+ss_n40C_1v62_rc_low      4.115 MHz  44.95 to 45.07    1         1.31 us   0.98 us       0            104.3 uA
+ss_125C_1v62_rc_low      4.038 MHz  44.98 to 45.04    1         1.47 us   1.25 us       0            102.0 uA
+ff_n40C_1v98_rc_high     3.981 MHz  44.99 to 45.02    1         1.08 us   0.79 us       0            110.3 uA
+ff_125C_1v62_rc_high     3.965 MHz  44.99 to 45.02    1         1.36 us   1.10 us       0            102.0 uA
+tt_027C_1v80_rhigh_clow  3.895 MHz  44.99 to 45.02    1         1.22 us   0.90 us       0            105.1 uA
+tt_027C_1v80_rlow_chigh  4.264 MHz  44.98 to 45.03    1         1.24 us   0.95 us       0            109.2 uA
+sf_n40C_1v62             4.281 MHz  44.96 to 45.06    1         1.44 us   1.00 us       0            103.8 uA
+fs_n40C_1v62             3.597 MHz  44.97 to 45.04    1         1.30 us   0.95 us       0            102.0 uA
+sf_125C_1v62             4.276 MHz  44.98 to 45.04    1         1.38 us   1.15 us       0            103.1 uA
+fs_125C_1v62             3.812 MHz  44.99 to 45.02    1         1.44 us   1.14 us       0            101.4 uA
+=======================  =========  ================  ========  ========  ============  ===========  ========
+
+The trim search at the four crossings farthest from 4 MHz at code 16 in the
+first run gives codes 20 (fs_125C_1v62, 3.983 MHz), 17
+(ff_125C_1v62_rc_high, 4.010 MHz), 23 (fs_n40C_1v62, 4.007 MHz) and 11
+(tt_027C_1v80_rlow_chigh, 3.981 MHz), inside trim_window and freq_trimmed
+(``signoff sim signoff/crossed/gotphase_crossed.toml trim --samples 0 -j
+3``, extracted core).
+
+Not run in the second run: mismatch samples, the drift bench and the
+drawn-cell configurations at crossed corners, and the block benches and
+phases with the 0.8 pF MIM capacitor (only the loop bench at
+tt_027C_1v80_rhigh_clow and fs_n40C_1v62 was run with it).
 
 Run time
 --------
@@ -974,8 +1067,15 @@ Last full run
 
 Last clean-clone run
    ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores, took
-   35 min 29 s of real time and 222 CPU minutes, with SIGNOFF OPEN on the
+   41 min 40 s of real time and 258 CPU minutes, with SIGNOFF OPEN on the
    macro configuration (every failure on the pending list) and SIGNOFF PASS
-   on gp_latch_ring, gp_replica_bias and gp_ring. This is above the
-   30-minute aim.
+   on gp_latch_ring, gp_replica_bias and gp_ring. The four configurations
+   now run side by side. The macro's spec check took 2274 s and its
+   planted converter fault 182 s. For most of the run the crossed-corner
+   runs shared the machine on up to three cores, so the figure is high, but
+   a whole run needs about 258 CPU minutes, which is above what 8 cores do
+   in 30 minutes. The 30-minute aim is not met. The phases bench (34 runs
+   of about 4.5 CPU minutes) is the largest part, and its stop time of
+   3.2 us could come down now that start-up ends by 1.6 us at every
+   corner; that was not tried.
 

@@ -4,7 +4,7 @@ gotphase is an eight-phase 4 MHz clock macro on SKY130 for multiphase buck contr
 
 The divider follows the eight-phase divide-by-2 of Leung, "Design and Integration of a Single-chip 1-V CMOS IEEE 802.11a Transceiver" (Section 4.4.3.3). Each latch senses and stores on NMOS, pulls up on PMOS and stacks nothing but the clock device. Two things changed on the way to 1.8 V and a few megahertz:
 
-- The LC oscillator that clocked the divider became a ring of symmetric-load delay cells with a replica bias, because an inductor for 8 MHz has no place on a clock macro. SKY130's standard PMOS threshold of up to 1.15 V leaves no room for a PMOS-loaded cell, so the cells take their input on lvt PMOS pairs and their load on native NMOS stacks, and the swing of about 0.75 V is referred to VSS. The native load is linear over the swing, so the replica's one point sets the delay, and the frequency holds within 5.5% from -40 to 125 C.
+- The LC oscillator that clocked the divider became a ring of symmetric-load delay cells with a replica bias, because an inductor for 8 MHz has no place on a clock macro. SKY130's standard PMOS threshold of up to 1.15 V leaves no room for a PMOS-loaded cell, so the cells take their input on lvt PMOS pairs and their load on native NMOS stacks, and the swing of about 0.76 V is referred to VSS. The native load is linear over the swing, so the replica's one point sets the delay, and the frequency holds within 2.5% from -40 to 125 C. The pair wells sit on a bias that does not follow VDD, so the frequency moves about 1.5% over the supply range.
 - The AC-coupled bias of the divider's clock inputs became DC coupling through four converters (an lvt PMOS pair with an NMOS mirror load, then an inverter). At a few megahertz the coupling capacitors would be large, and CMOS clocks make the latches robust at every corner.
 
 ```
@@ -25,33 +25,33 @@ EN ---------->
 
 ## Results
 
-The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. The "extracted core" column is from `signoff run signoff/gotphase.toml` (`make test`) with the specification's four corners: tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. A range spans the corners. The "schematic" column is from `signoff sim signoff/gotphase.toml BENCH --corner NAME` on the same cells before the core was drawn, when each ring output carried 20 fF of planned track and a w=4 l=2 MOS capacitor and RSW was 275 um. On the drawn core that capacitor is left out, because each ring net carries about 101 fF of shielded track, and RSW is 320 um to centre the trim.
+The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. The "extracted core" column is from `signoff run signoff/gotphase.toml` (`make test`) with the specification's four corners: tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. A range spans the corners. The "schematic" column is from `signoff sim signoff/gotphase.toml BENCH --corner NAME` on the same cells before the core was drawn, when each ring output carried 20 fF of planned track and a w=4 l=2 MOS capacitor and RSW was 275 um. On the drawn core that capacitor is left out, because each ring net carries about 101 fF of shielded track, RSW is 322 um to centre the trim, the ring pair wells sit on their own bias (VW) instead of VDD, and the CTAT share of ISW is about 52%.
 
 | Row | Limit | Extracted core | Schematic | Status |
 |---|---|---|---|---|
-| Output frequency at the best trim code | 4.00 MHz +-1.5% | 3.973 to 3.998 MHz (codes 15, 21, 25, 7) | 3.978 to 4.007 MHz (codes 15, 21, 22, 9) | met |
-| Each adjacent spacing, code 16 | 45 +-2.5 deg | 44.971 to 45.049 deg | 44.996 to 45.006 deg | met |
-| Spacing mismatch sigma, code 16 | at most 0.8 deg | 0.738 deg (tt, 30 samples) | not run | met, little margin |
-| Spacing mismatch sigma, stretch | at most 0.4 deg | 0.738 deg | not run | unmet (stretch) |
-| Start-up from EN to eight ordered phases | at most 4 us | 1.33 to 1.61 us | 0.72 to 1.12 us | met |
-| Frequency change over 1.62 to 1.98 V at a fixed code | at most 4% | 4.38 to 4.49% | 2.55 to 2.92% | **unmet** on the drawn core, open |
-| Frequency change over -40 to 125 C at the code chosen at 27 C | at most 6% | 5.43% (tt), 4.70% (ss), 4.77% (ff) | 1.56%, 1.53%, 0.34% | met |
-| Supply current, typical, code 16 | at most 110 uA | 103.2 uA | 84.4 uA (first-cut converters) | met |
+| Output frequency at the best trim code | 4.00 MHz +-1.5% | 3.981 to 4.028 MHz (codes 15, 22, 22, 10) | 3.978 to 4.007 MHz (codes 15, 21, 22, 9) | met |
+| Each adjacent spacing, code 16 | 45 +-2.5 deg | 44.953 to 45.053 deg | 44.996 to 45.006 deg | met |
+| Spacing mismatch sigma, code 16 | at most 0.8 deg | 0.642 deg (tt, 30 samples) | not run | met |
+| Spacing mismatch sigma, stretch | at most 0.4 deg | 0.642 deg | not run | unmet (stretch) |
+| Start-up from EN to eight ordered phases | at most 4 us | 1.10 to 1.58 us | 0.72 to 1.12 us | met |
+| Frequency change over 1.62 to 1.98 V at a fixed code | at most 4% | 1.40% (tt), 1.35% (ss), 1.53% (ff) | 2.55 to 2.92% | met |
+| Frequency change over -40 to 125 C at the code chosen at 27 C | at most 6% | 1.60% (tt), 2.44% (ss), 1.86% (ff) | 1.56%, 1.53%, 0.34% | met |
+| Supply current, typical, code 16 | at most 110 uA | 107.0 uA | 84.4 uA (first-cut converters) | met |
 | Eight outputs in rotation order | 1 | 1 | 1 | met |
-| Replica loop phase margin | at least 60 deg | 65.3 to 80.3 deg | 83.1 to 93.3 deg | met |
-| Replica loop settled after enable | at most 2 us | 0.94 to 1.29 us | 0.51 to 1.12 us | met |
+| Replica loop phase margin | at least 60 deg | 66.7 to 82.9 deg | 83.1 to 93.3 deg | met |
+| Replica loop settled after enable | at most 2 us | 0.82 to 1.22 us | 0.51 to 1.12 us | met |
 | Model frequency against the transistors | at most 2% | not built | | open |
 | Period jitter from .noise, stretch | at most 100 ps | not built | | open (stretch) |
 
-The best code lies within codes 3 to 28 at every corner (row trim_window). With the drawn core the untrimmed output frequency at code 16 is 4.03 MHz at typical. The trim code reaches 44/60 to 75/60 of the code-16 tail current, and the largest step between adjacent codes is 2.28%, or 2.47% on 30 fixed-seed mismatch samples (row trim_step_mismatch, schematic). With EN low the macro draws at most 0.12 uA, the IREF pin sits at 14 mV or less, PH0 to PH3 sit at VSS and PH4 to PH7 at VDD, and no PH edge comes before the first valid cycle (row no_stray_edges, 0 at every corner).
+The best code lies within codes 3 to 28 at every corner (row trim_window). With the drawn core the untrimmed output frequency at code 16 is 4.08 MHz at typical. The trim code reaches 44/60 to 75/60 of the code-16 tail current, and the largest step between adjacent codes is 2.28%, or 2.48% on 30 fixed-seed mismatch samples (row trim_step_mismatch, schematic bias). With EN low the macro draws at most 0.07 uA (0.51 uA with fast transistors at 125 C and 1.98 V, row disabled_current_hot), the IREF pin sits at 14 mV or less, PH0 to PH3 sit at VSS and PH4 to PH7 at VDD, and no PH edge comes before the first valid cycle (row no_stray_edges, 0 at every corner). The figures above are from a clean-clone run of `bash .ci/run`. Thirteen crossed corners (slow and cold at the high supply, fast and hot, passives against transistors, sf and fs) are run outside CI by `make crossed`; the Design notes record them, with one case still open there (the replica loop at its floor with fast transistors and high resistors at -40 C).
 
 Each drawn cell also passes its own configuration (kind analog, zero DRC errors in KLayout and Magic, LVS match with netgen) with one row on the extracted block:
 
 | Configuration | Row | Limit | Extracted |
 |---|---|---|---|
-| signoff/gp_ring.toml | quadrature error between O0 and O2, code 16 | at most 1.0 deg | 0.018 to 0.021 deg |
-| signoff/gp_latch_ring.toml | spacing error from ideal quadrature clocks | at most 1.0 deg | 0.013 to 0.026 deg |
-| signoff/gp_replica_bias.toml | RDY after enable | at most 2.0 us | 0.63 to 0.77 us |
+| signoff/gp_ring.toml | quadrature error between O0 and O2, code 16 | at most 1.0 deg | 0.013 to 0.019 deg |
+| signoff/gp_latch_ring.toml | spacing error from ideal quadrature clocks | at most 1.0 deg | 0.026 deg at worst |
+| signoff/gp_replica_bias.toml | RDY after enable | at most 2.0 us | 0.53 to 0.81 us |
 
 The planted layout fault (the shields of O3P and O3N left out) is caught by the ring's quadrature row at every corner. The design review's findings and the project's own rows are in doc/design_review.rst, the design as built in doc/design.rst, and the open items with their reasons in signoff/pending.
 
