@@ -16,13 +16,15 @@ Ring and replica
   area is 2.5 times the first cut's, for matching.
 * The pair wells sit on VW, which a standard-Vt PMOS follower (w=2 l=1 on
   a 1 uA unit) in gp_replica_bias holds 0.22 to 0.38 V above the tails' DC
-  level at every process corner from -40 to 125 C, whatever the supply. With
-  the wells on VDD the pair's gate-to-well capacitance fell as VDD rose, and
-  the frequency moved 4.4 to 4.5% from 1.62 to 1.98 V on the extracted core.
+  level at tt, ss and ff from -40 to 125 C, whatever the supply (operating
+  points of the follower and of one pair device at the ring's current,
+  schematic devices). With the wells on VDD the pair's gate-to-well
+  capacitance fell as VDD rose, and the frequency moved 4.4 to 4.5% from
+  1.62 to 1.98 V (``signoff run``, extracted core, before the change).
   Tied to the tails, the wells were forward biased by the tail ripple. The
   replica's input device sits in a VW well too. The tail keeps 0.20 V above
-  saturation at the crossing at ss_n40C_1v62 (ring_gain bench, extracted
-  core).
+  saturation at the crossing at ss_n40C_1v62 (``signoff sim ... ring_gain``,
+  extracted core, with RSW at 318 um, one step before the final 322 um).
 * The symmetric load is native NMOS (``nfet_05v0_nvt``): on each side a
   diode stack beside a VBL stack, each w=1 l=7 in series with w=1 l=2. The
   native threshold near 0.05 V keeps the load linear over the swing, so the
@@ -41,7 +43,7 @@ Ring and replica
   follower lost regulation at hot once VREF was tilted against temperature.
   The dominant pole is a 0.8 pF MIM capacitor with a 47 kOhm res_high_po in
   series on VBL. At 0.5 pF the margin fell to 57.6 degrees at tt once VREF
-  rose to about 0.76 V.
+  rose to about 0.76 V (loop bench, extracted core).
 * RDY compares a third native device on VREF, which shares the OTA tail,
   with a quarter of a VBP unit. It carries its share only once VREP is
   within a few tens of millivolts of VREF. A switch in series closes once
@@ -54,12 +56,14 @@ Bias
 * The DAC units are lvt PMOS (w=0.5 l=8, 100 nA) switched at their sources
   by PMOS switches, because units of w=1 l=2 had a mismatch sigma of 6.4% and
   gave steps up to 2.94%. On 30 fixed-seed samples the largest step is
-  2.19 to 2.45% (bias bench, row trim_step_mismatch, schematic).
+  2.22 to 2.48% (bias bench, row trim_step_mismatch, schematic bias, clean-clone
+  ``bash .ci/run``).
 * ISW is 24 IREF units and seven units of a CTAT current (the gate-source
   voltage of a weak-inversion lvt NMOS over a res_high_po), a CTAT share of
   about 52%. VREF then falls with temperature, which offsets the ring's node
   capacitance, which rises with temperature. The share is tuned against
-  frequency at tt, ss and ff, not against VREF, and it also halves VREF's
+  frequency at tt, ss and ff, not against VREF (drift bench, extracted core,
+  Design notes, Temperature drift). By construction it also halves VREF's
   dependence on the resistor corner, because the CTAT part of VREF is a
   ratio of two res_high_po. The CTAT cell starts with a weak kick that stops
   once the cell conducts and is cleared while EN is low.

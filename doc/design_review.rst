@@ -121,8 +121,8 @@ Second reading of the plan
      - high
      - Fixed. The ring pair and the replica input are lvt PMOS in their own
        wells, held on VW a little above the tails. The tail keeps 0.20 V
-       above saturation at the crossing at ss_n40C_1v62 on the extracted
-       core.
+       above saturation at the crossing at ss_n40C_1v62 (``signoff sim ...
+       ring_gain``, extracted core, RSW at 318 um).
      - ring_gain bench prints tail_margin_v at every corner.
    * - C2
      - At ss_n40C_1v62 the CTAT cell can stay in its zero-current state.

@@ -107,7 +107,8 @@ Supply sensitivity with the wells on VDD
    from 0.04 to 0.13% (first cut, wells on the tails) to 2.5 to 2.9% on the
    schematic and 4.4 to 4.5% on the drawn core. A study on the extracted
    netlist of the drawn core at tt and code 15 (gp_oscillator with its four
-   converters, the device bodies rewired in a copy) separated the terms:
+   converters, the device bodies rewired in a copy, a study deck that was
+   not kept) separated the terms:
    4.55% as drawn, 5.01% without the converters, and 0.87% with the wells on
    a fixed 1.8 V source. The rest is the tail current, which rose 1.1% over
    the range (channel-length modulation of the uncascoded tails), less
@@ -133,8 +134,8 @@ Pair wells on the replica's tail node
    phases bench found no settling time. The standard-Vt follower on its own
    1 uA unit now sets the wells 0.22 to 0.38 V above the tails' DC level at
    tt, ss and ff from -40 to 125 C (operating points of the follower and of
-   a pair device at the ring's current), more than the tail ripple of about
-   0.1 V, with no DC path into the replica.
+   a pair device at the ring's current, schematic devices), more than the
+   tail ripple of about 0.1 V, with no DC path into the replica.
 
 Loop margin with the higher swing
    With RSW at 322 um (VREF about 0.76 V at tt, against 0.65 V at 272 um)
