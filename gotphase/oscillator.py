@@ -13,6 +13,9 @@ TARGET_MHZ = 4.0
 ENABLE_AT = 0.1e-6
 MEASURE_FROM = 2.3e-6
 STOP = 3.0e-6
+
+# Transient step, the largest that moves the period by under 0.1% against half of it
+STEP = 2e-9
 RING_PERIODS = 4
 
 # VBL may move at most this much between two windows of a measured point
@@ -85,7 +88,7 @@ def measure_point(label):
     early = (MEASURE_FROM - 0.3e-6, MEASURE_FROM)
     late = (STOP - 0.3e-6, STOP)
     return f"""  reset
-  tran 1n {STOP} 0 1n
+  tran {STEP:g} {STOP} 0 {STEP:g}
   let tfirst = -1
   let tlast = -1
   meas tran tfirst when v(o0p)=v(o0n) rise=1 td={MEASURE_FROM}

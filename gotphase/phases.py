@@ -25,7 +25,7 @@ RAIL_SHARE = 0.1
 MEASURED_CYCLES = 4
 
 # Stop time of tb/phases.sp
-STOP = 3.2e-6
+STOP = 2.8e-6
 
 
 class MeasurementError(Exception):

@@ -65,7 +65,7 @@ xenbload 0 enb 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 
 * return ISW through RSW as in the replica
 vsw isw swload 0
-xrsw swload 0 0 sky130_fd_pr__res_high_po w=0.35 l=129.7
+xrsw swload 0 0 sky130_fd_pr__res_high_po w=0.69 l=322
 
 .control
 set num_threads=1
@@ -120,5 +120,10 @@ print itail_code16_ua
 print itail_code31_ua
 print step_max_pct
 print step_min_pct
+
+* keep the curve for the model
+set wr_singlescale
+set wr_vecnames
+wrdata itail.txt itail_ua
 .endc
 .end

@@ -17,8 +17,8 @@ iref 0 iref dc 10u
 rref iref 0 10meg
 cref iref 0 1p
 
-* Enable at 0.2 us with a 5 ns edge
-ven enable 0 pwl(0 0 0.2u 0 0.205u {vdd})
+* Enable at 0.1 us with a 5 ns edge
+ven enable 0 pwl(0 0 0.1u 0 0.105u {vdd})
 ren enable en 1k
 
 * Trim code through the driver's resistance
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(en) v(vdd) i(vdd) v(xmacro.vbl) v(xmacro.xosc.isw) v(xmacro.xosc.xbias.a)
-tran 1n 3.2u 0 1n
+tran 2n 2.8u 0 2n
 let vbl = v(xmacro.vbl)
 let vref = v(xmacro.xosc.isw)
 let vctat = v(xmacro.xosc.xbias.a)
