@@ -1,0 +1,41 @@
+"""Write the synthetic f(code) tables of the frequency-lock search bench"""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+
+
+def write(name, title, frequencies):
+    lines = [f"# {title}"]
+    lines += [f"{code} {frequency:.6e}" for code, frequency in enumerate(frequencies)]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+    print(f"wrote {name}")
+
+
+def main():
+    # Run fast at every code
+    write("fll_code_0.txt",
+          "synthetic: 4.06 MHz at code 0 rising 2.2% a code, every count above 512, best code 0",
+          [4.06e6 * 1.022 ** code for code in range(32)])
+
+    # Run slow at every code
+    write("fll_code_31.txt",
+          "synthetic: 3.96 MHz at code 31 falling 2.2% a code, every count below 512, best code 31",
+          [3.96e6 / 1.022 ** (31 - code) for code in range(32)])
+
+    # Put the target nearer the code above the search result
+    write("fll_middle.txt",
+          "synthetic: monotonic, 2.1% a code, counts 503 at code 18 and 514 at code 19, best code 19",
+          [4.016e6 * 1.021 ** (code - 19) for code in range(32)])
+
+    # Shorten the most significant DAC bit by 1.5 steps
+    step = 90e3
+    at_16 = 510.6 / 128e-6
+    write("fll_dip.txt",
+          "synthetic: binary DAC of 90 kHz steps whose top bit is 1.5 steps short, "
+          "so code 15 runs 45 kHz above code 16; counts 510 at 16, 516 at 15, 522 at 17, best code 16",
+          [at_16 + step * (code - 16 - (1.5 if code >= 16 else 0) + 1.5) for code in range(32)])
+
+
+if __name__ == "__main__":
+    main()
