@@ -107,6 +107,15 @@ def run(command, folder, log_name):
     return output
 
 
+def compile_bench(sources, image, folder):
+    run(["iverilog", "-g2012", "-Wall", "-o", image] + sources, folder, f"compile_{image.stem}.log")
+
+
+def run_search(image, table, folder):
+    """Failures, final code and lock time of the search on one table."""
+    return search_result(run(["vvp", "-n", image, f"+table={table}"], folder, f"search_{table.stem}.log"))
+
+
 def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
@@ -138,15 +147,14 @@ def main(argv=None):
         print("compiling the search bench and the reset test", file=sys.stderr)
         search_image = folder / "gp_fll_tb.vvp"
         reset_image = folder / "gp_fll_reset_tb.vvp"
-        run(["iverilog", "-g2012", "-Wall", "-o", search_image] + SEARCH_BENCH, folder, "compile_search.log")
-        run(["iverilog", "-g2012", "-Wall", "-o", reset_image] + RESET_BENCH, folder, "compile_reset.log")
+        compile_bench(SEARCH_BENCH, search_image, folder)
+        compile_bench(RESET_BENCH, reset_image, folder)
 
         # Run the search on every table
         failures = 0
         for path, frequencies in tables.items():
             name = shown(path)
-            log = run(["vvp", "-n", search_image, f"+table={path}"], folder, f"search_{path.stem}.log")
-            bench_failures, code, lock_us = search_result(log)
+            bench_failures, code, lock_us = run_search(search_image, path, folder)
             accepted = accepted_codes(frequencies)
             print(f"{name}: code {code}, accepted {accepted}, lock {lock_us} us after release, "
                   f"{bench_failures} failed checks", file=sys.stderr)

@@ -218,8 +218,8 @@ module gp_fll (
           end
         end
 
+        // Hold the code and LOCKED until the next reset
         default: begin
-          locked <= 1'b1;
         end
 
       endcase

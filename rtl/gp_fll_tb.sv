@@ -66,7 +66,7 @@ module gp_fll_tb;
     end
   end
 
-  // Count an edge as the hardware does
+  // Round the window count down
   function automatic integer table_count(input integer code);
     table_count = $rtoi(oscillator.frequency[code] * WINDOW_S);
   endfunction
@@ -134,8 +134,8 @@ module gp_fll_tb;
     $display("gp_fll_tb: reset released at %0.1f us", release_time / 1000.0);
 
     // Wait for LOCKED, checking the outputs on every reference edge
-    // Icarus 13 reads $isunknown of a concatenation as true, so the
-    // reduction XOR, which is x for any x or z bit, takes its place.
+    // Icarus reads $isunknown of any concatenation as true, so the reduction
+    // XOR, which is x for any x or z bit, takes its place.
     while (LOCKED !== 1'b1 && cycles - start < LOCK_LIMIT_CYCLES) begin
       @(posedge REFCLK);
       if ((^{TRIM, LOCKED}) === 1'bx && !unknown_seen) begin

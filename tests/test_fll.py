@@ -114,3 +114,15 @@ def test_benches_pass_on_one_case_table(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(fll, "TABLES", tables)
     assert fll.main(["fll", str(tmp_path / "out")]) == 0
     assert capsys.readouterr().out == "failures = 0\nunknown_outputs = 0\n"
+
+
+def test_search_misses_the_best_code_across_a_backward_step(tmp_path):
+    # The search assumes a rising f(code), so it never measures code 15 here
+    assert shutil.which("iverilog"), "iverilog is not installed"
+    table = fll.ROOT / "tests" / "cases" / "fll_dip_miss.txt"
+    assert fll.accepted_codes(fll.read_table(table)) == [15]
+    image = tmp_path / "gp_fll_tb.vvp"
+    fll.compile_bench(fll.SEARCH_BENCH, image, tmp_path)
+    failures, code, lock_us = fll.run_search(image, table, tmp_path)
+    assert (failures, code) == (1, 16)
+    assert lock_us == pytest.approx(682.8, abs=2)

@@ -36,6 +36,13 @@ def main():
           "so code 15 runs 45 kHz above code 16; counts 510 at 16, 516 at 15, 522 at 17, best code 16",
           [at_16 + step * (code - 16 - (1.5 if code >= 16 else 0) + 1.5) for code in range(32)])
 
+    # Put the target on the code below the backward step
+    at_16 = 506.6 / 128e-6
+    write("fll_dip_miss.txt",
+          "synthetic, a known miss kept out of the fll bench: the same DAC with counts 506 at 16, "
+          "512 at 15 and 518 at 17; best code 15, where the search ends on 16",
+          [at_16 + step * (code - 16 - (1.5 if code >= 16 else 0) + 1.5) for code in range(32)])
+
 
 if __name__ == "__main__":
     main()
