@@ -15,7 +15,7 @@ WINDOW_S = 128e-6
 
 TABLES = ROOT / "rtl" / "tables"
 CASES = [ROOT / "tests" / "cases" / name
-         for name in ("fll_code_0.txt", "fll_code_31.txt", "fll_middle.txt", "fll_dip.txt")]
+         for name in ("fll_code_0.txt", "fll_code_31.txt", "fll_middle.txt", "fll_dip.txt", "fll_stopped.txt")]
 SEARCH_BENCH = ["rtl/gp_fll_tb.sv", "rtl/gp_osc_model.sv", "rtl/gp_fll.sv"]
 RESET_BENCH = ["rtl/gp_fll_reset_tb.sv", "rtl/gp_fll.sv"]
 
@@ -52,8 +52,8 @@ def read_table(path):
             raise BenchError(f"{path}:{number}: extra fields: {text!r}")
         if code != len(frequencies):
             raise BenchError(f"{path}:{number}: code {code} where {len(frequencies)} belongs")
-        if not math.isfinite(frequency) or frequency <= 0:
-            raise BenchError(f"{path}:{number}: frequency {fields[1]} is not a positive number")
+        if not math.isfinite(frequency) or frequency < 0:
+            raise BenchError(f"{path}:{number}: frequency {fields[1]} is neither 0 (a stopped ring) nor positive")
         frequencies.append(frequency)
         if len(frequencies) > CODES:
             raise BenchError(f"{path}:{number}: more than {CODES} codes")

@@ -12,6 +12,7 @@ module gp_fll (
 
   localparam logic [6:0]  SETTLE_LAST = 7'd3;
   localparam logic [6:0]  WINDOW_LAST = 7'd127;
+  localparam logic [6:0]  DRAIN_LAST = 7'd15;
   localparam logic [10:0] TARGET = 11'd512;
   localparam logic [10:0] COUNT_FULL = 11'h7ff;
 
@@ -160,10 +161,19 @@ module gp_fll (
         end
 
         // Wait for the counter to stop, then take its value
+        // A CK that never returns the gate counts as no edges, so a ring that
+        // has not started moves the search up instead of stopping it.
         DRAIN: begin
+          timer <= timer + 7'd1;
           if (ack_sync) ack_seen <= 1'b1;
           else if (ack_seen) begin
+            timer <= '0;
             measured <= count;
+            state <= DECIDE;
+          end
+          if (timer == DRAIN_LAST && !(ack_seen && !ack_sync)) begin
+            timer <= '0;
+            measured <= '0;
             state <= DECIDE;
           end
         end

@@ -36,7 +36,7 @@ module gp_osc_model #(
       end else begin
         status = $ungetc(character, file);
         status = $fscanf(file, "%d %f", code, value);
-        if (status != 2 || code != lines || lines > 31 || !(value > 0.0))
+        if (status != 2 || code != lines || lines > 31 || !(value >= 0.0))
           $fatal(1, "gp_osc_model: %0s: bad line for code %0d", path, lines);
         frequency[code] = value;
         lines = lines + 1;
@@ -52,13 +52,14 @@ module gp_osc_model #(
   always @(TRIM or loaded) applied <= #(SETTLE_NS) TRIM;
 
   // Toggle at the frequency of the applied code
-  // CK stays low while the code is unknown, as a ring with no valid bias would.
+  // CK stays still while the code is unknown or its frequency is 0, as a ring
+  // with no valid bias or a replica out of range would.
   initial begin
     CK = 1'b0;
     wait (loaded);
     #(START_NS);
     forever begin
-      if ((^applied) === 1'bx) @(applied);
+      if ((^applied) === 1'bx || frequency[applied] == 0.0) @(applied);
       else #(0.5e9 / frequency[applied]) CK = ~CK;
     end
   end

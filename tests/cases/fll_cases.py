@@ -43,6 +43,12 @@ def main():
           "512 at 15 and 518 at 17; best code 15, where the search ends on 16",
           [at_16 + step * (code - 16 - (1.5 if code >= 16 else 0) + 1.5) for code in range(32)])
 
+    # Stop the ring below code 9, as a replica out of range leaves it
+    write("fll_stopped.txt",
+          "synthetic: no ring below code 9, then 2.1% a code from 3.98 MHz; counts 509 at 9 and 520 at 10, "
+          "best code 9, and the search meets the stopped ring at code 8",
+          [0.0 if code < 9 else 3.98e6 * 1.021 ** (code - 9) for code in range(32)])
+
 
 if __name__ == "__main__":
     main()
