@@ -36,7 +36,7 @@ def test_garbled_line_fails(tmp_path):
     (lambda text: text.replace("\n5 ", "\n6 ", 1), "code 6 where 5 belongs"),
     (lambda text: text.rsplit("31 ", 1)[0], "31 codes, not 32"),
     (lambda text: text + "32 9.0e6\n", "more than 32 codes"),
-    (lambda text: text.replace("\n3 ", "\n3 -", 1), "not a positive number"),
+    (lambda text: text.replace("\n3 ", "\n3 -", 1), "neither 0"),
     (lambda text: re.sub(r"(?m)^(3 \S+)$", r"\1 9", text), "extra fields"),
     (lambda text: text + "# late\n", "comment after the data"),
 ])
@@ -66,7 +66,8 @@ def test_codes_one_count_apart_are_both_accepted():
 
 
 def test_case_tables_have_the_best_code_of_their_title():
-    expected = {"fll_code_0.txt": [0], "fll_code_31.txt": [31], "fll_middle.txt": [19], "fll_dip.txt": [16]}
+    expected = {"fll_code_0.txt": [0], "fll_code_31.txt": [31], "fll_middle.txt": [19], "fll_dip.txt": [16],
+                "fll_stopped.txt": [9]}
     assert sorted(path.name for path in fll.CASES) == sorted(expected)
     for path in fll.CASES:
         assert fll.accepted_codes(fll.read_table(path)) == expected[path.name]
