@@ -2,6 +2,8 @@
 
 import argparse
 import math
+
+import numpy
 import re
 import sys
 from pathlib import Path
@@ -32,9 +34,9 @@ STAGE_DEVICES = re.compile(r"^x(tail|inp|inn|dioa|diob|vbla|vblb|hold)1[pn]?\s",
 # supply current is its four tails
 RDY_HIGH_V = 1.5
 
-# Codes of the two ring runs. At ss_n40C_1v62 the replica can't reach VREF
+# Codes of the three ring runs. At ss_n40C_1v62 the replica can't reach VREF
 # at code 0 (VBL at the OTA's floor), so the ring never starts there.
-RING_CODES = (8, 31)
+RING_CODES = (8, 20, 31)
 
 # Stop of the ring runs, late enough for four ring periods at the lower code
 RING_STOP = 3.4e-6
@@ -313,26 +315,41 @@ def read_noise(log):
 
 # The model
 
+def stage_delay(point):
+    """Mean stage delay of a ring run, a ring period over its eight crossings."""
+    return (point["t0b"] - point["t0a"]) / oscillator.RING_PERIODS / (2 * STAGES)
+
+
 def delay_law(points):
-    """Stage delay td = Q / ITAIL + t0 through the two ring points."""
-    (low, high) = sorted(points, key=lambda point: point["iring"])
-    delay = [(point["t0b"] - point["t0a"]) / oscillator.RING_PERIODS / (2 * STAGES) for point in (low, high)]
-    inverse = [1 / point["iring"] for point in (low, high)]
-    charge = (delay[1] - delay[0]) / (inverse[1] - inverse[0])
-    offset = delay[0] - charge * inverse[0]
-    return charge, offset
+    """Stage delay td = t0 + Q / ITAIL + R / ITAIL^2 through the three ring runs.
+
+    Q / ITAIL is the linear load's k C VSW / ITAIL. R takes the load's departure
+    from linear where VBL is low, which the slow, cold corner reaches at low codes.
+    """
+    inverse = [1 / point["iring"] for point in points]
+    matrix = numpy.array([[1.0, value, value ** 2] for value in inverse])
+    return tuple(float(value) for value in numpy.linalg.solve(matrix, [stage_delay(point) for point in points]))
+
+
+def delay(law, itail):
+    offset, charge, square = law
+    return offset + charge / itail + square / itail ** 2
 
 
 def interpolate(points, key, itail):
-    """A ring point's value at a bias-bench tail current, linear between the two runs."""
-    (low, high) = sorted(points, key=lambda point: point["icopy"])
+    """A ring run's value at a bias-bench tail current, linear between the two nearest runs."""
+    ordered = sorted(points, key=lambda point: point["icopy"])
+    low, high = ordered[0], ordered[1]
+    for low, high in zip(ordered, ordered[1:]):
+        if itail <= high["icopy"]:
+            break
     share = (itail - low["icopy"]) / (high["icopy"] - low["icopy"])
     return low[key] + share * (high[key] - low[key])
 
 
-def frequencies(itail, points, charge, offset):
-    """Output frequency at every code, f = 1 / (16 td) with td = Q / ITAIL + t0."""
-    return [1 / (2 * 2 * STAGES * (charge / interpolate(points, "iring", current) + offset)) for current in itail]
+def frequencies(itail, points, law):
+    """Output frequency at every code, f = 1 / (16 td)."""
+    return [1 / (2 * 2 * STAGES * delay(law, interpolate(points, "iring", current))) for current in itail]
 
 
 def best_code(curve):
@@ -384,12 +401,12 @@ def run(header, netlist, folder):
     oscillator.run_ngspice(bias_deck(header, netlist), folder, "bias")
     itail = read_bias(folder / "itail.txt")
 
-    # Run the ring at the tail currents of the two ring codes
+    # Run the ring at the tail currents of the ring codes
     print("model: ring runs", file=sys.stderr)
     currents = [itail[code] for code in RING_CODES]
     points = read_ring(oscillator.run_ngspice(ring_deck(header, netlist, currents), folder, "ring"), len(currents))
-    charge, offset = delay_law(points)
-    curve = frequencies(itail, points, charge, offset)
+    law = delay_law(points)
+    curve = frequencies(itail, points, law)
     vref = sum(point["vref"] for point in points) / len(points)
 
     # Run the noise at code 16
@@ -423,8 +440,9 @@ def run(header, netlist, folder):
     figures["f_code31_mhz"] = curve[CODES - 1] / 1e6
     figures["code"] = best_code(curve)
     figures["step_max_pct"] = largest_step_pct(curve)
-    figures["ceff_ff"] = charge / vref * 1e15
-    figures["delay_offset_ns"] = offset * 1e9
+    iring = interpolate(points, "iring", current)
+    figures["ceff_ff"] = (law[1] + 2 * law[2] / iring) / vref * 1e15
+    figures["delay_offset_ns"] = law[0] * 1e9
     figures["spacing_error_deg"] = max(spacing, key=abs)
     figures["duty_pct"] = max((duty_pct(point) for point in points), key=lambda value: abs(value - 50))
     figures["converter_delay_ns"] = delay * 1e9

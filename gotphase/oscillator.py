@@ -15,7 +15,7 @@ MEASURE_FROM = 2.3e-6
 STOP = 3.0e-6
 
 # Transient step, the largest that moves the period by under 0.1% against half of it
-STEP = 2e-9
+STEP = 1e-9
 RING_PERIODS = 4
 
 # VBL may move at most this much between two windows of a measured point

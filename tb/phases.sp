@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(en) v(vdd) i(vdd) v(xmacro.vbl) v(xmacro.xosc.isw) v(xmacro.xosc.xbias.a)
-tran 2n 2.8u 0 2n
+tran 1n 2.8u 0 1n
 let vbl = v(xmacro.vbl)
 let vref = v(xmacro.xosc.isw)
 let vctat = v(xmacro.xosc.xbias.a)

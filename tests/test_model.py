@@ -17,44 +17,43 @@ def ring_point(index, current, itail, period, **values):
     return point
 
 
-def law_points(charge=1e-13, offset=2e-9):
-    """Two ring runs whose stage delay follows td = Q / I + t0 exactly."""
-    return [ring_point(index, current, current, 2 * model.STAGES * (charge / current + offset))
-            for index, current in enumerate((4.4e-6, 7.5e-6))]
+def law_points(offset=2e-9, charge=1e-13, square=0.0):
+    """Three ring runs whose stage delay follows td = t0 + Q / I + R / I^2 exactly."""
+    law = (offset, charge, square)
+    return [ring_point(index, current, current, 2 * model.STAGES * model.delay(law, current))
+            for index, current in enumerate((5.1e-6, 6.3e-6, 7.5e-6))]
 
 
-def test_delay_law_recovers_charge_and_offset():
-    charge, offset = model.delay_law(law_points(1.2e-13, 1.5e-9))
-    assert charge == pytest.approx(1.2e-13)
-    assert offset == pytest.approx(1.5e-9)
+def test_delay_law_recovers_its_three_terms():
+    law = model.delay_law(law_points(1.5e-9, 1.2e-13, -4e-20))
+    assert law == pytest.approx((1.5e-9, 1.2e-13, -4e-20), rel=1e-6)
 
 
-def test_delay_law_is_the_same_in_both_orders():
-    points = law_points()
+def test_delay_law_is_the_same_in_any_order():
+    points = law_points(2e-9, 1e-13, 3e-20)
     assert model.delay_law(points) == pytest.approx(model.delay_law(points[::-1]))
 
 
 def test_frequency_is_one_over_sixteen_stage_delays():
-    points = law_points(1e-13, 0.0)
-    curve = model.frequencies([5e-6], points, 1e-13, 0.0)
+    points = law_points(0.0, 1e-13)
+    curve = model.frequencies([5e-6], points, (0.0, 1e-13, 0.0))
     # td = 20 ns, so the ring runs at 6.25 MHz and the output at half of it
     assert curve[0] == pytest.approx(3.125e6)
 
 
 def test_frequency_rises_with_tail_current():
     points = law_points()
-    charge, offset = model.delay_law(points)
-    curve = model.frequencies([4.4e-6, 6e-6, 7.5e-6], points, charge, offset)
+    curve = model.frequencies([4.4e-6, 6e-6, 7.5e-6], points, model.delay_law(points))
     assert curve[0] < curve[1] < curve[2]
 
 
-def test_interpolation_between_runs():
+def test_interpolation_between_the_nearest_runs():
     points = law_points()
     assert model.interpolate(points, "vbl", 5e-6) == pytest.approx(0.8)
     points[1]["vbl"] = 1.0
-    middle = (4.4e-6 + 7.5e-6) / 2
-    assert model.interpolate(points, "vbl", middle) == pytest.approx(0.9)
-    assert model.interpolate(points[::-1], "vbl", middle) == pytest.approx(0.9)
+    assert model.interpolate(points, "vbl", 5.7e-6) == pytest.approx(0.9)
+    assert model.interpolate(points[::-1], "vbl", 6.9e-6) == pytest.approx(0.9)
+    assert model.interpolate(points, "vbl", 8.1e-6) == pytest.approx(0.7)
 
 
 def test_best_code_and_step():
@@ -113,8 +112,8 @@ def ring_line(point):
 def test_read_ring():
     points = law_points()
     log = "\n".join(ring_line(point) for point in points) + "\n"
-    read = model.read_ring(log, 2)
-    assert read[1]["iring"] == pytest.approx(7.5e-6)
+    read = model.read_ring(log, 3)
+    assert read[2]["iring"] == pytest.approx(7.5e-6)
 
 
 def test_read_ring_refuses_a_missed_crossing_or_a_garbled_line():
