@@ -1,0 +1,25 @@
+# gp_fll flow settings
+
+export DESIGN_NAME = gp_fll
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(GP_FLL_RTL)
+export SDC_FILE = $(GP_FLL_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Time the slowest and fastest Liberty near the macro's supply range.
+# At 1.60 V the cold slow view is the slower one for data (temperature inversion).
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# The SDC's first period is the reference clock in ns, which the flow would read as ps for ABC.
+export ABC_CLOCK_PERIOD_IN_PS = 125000
+
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.60
+
+export NUM_CORES = 2
+
+export POST_FINAL_REPORT_TCL = $(GP_FLL_ROOT)/flow/corner_slack.tcl
