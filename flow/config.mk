@@ -14,12 +14,14 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# The SDC's first period is the reference clock in ns, which the flow would read as ps for ABC.
+# Give ABC the CK period in ps, because the flow would take the SDC's first
+# period (REFCLK, in ns) as ps.
 export ABC_CLOCK_PERIOD_IN_PS = 125000
 
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
+# Keep to two threads, since the flow shares CI's cores with the analog benches.
 export NUM_CORES = 2
 
 export POST_FINAL_REPORT_TCL = $(GP_FLL_ROOT)/flow/corner_slack.tcl

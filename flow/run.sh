@@ -28,6 +28,7 @@ for stage in synth floorplan place cts route finish; do
   echo "flow: $stage" >&2
   if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
       GP_FLL_ROOT="$root" GP_FLL_RTL="$rtl" "$stage" >>"$log" 2>&1; then
+    # Prefix the log lines, because the bench reads "name = number" on both streams.
     tail -n 40 "$log" | sed "s/^/flow log: /" >&2
     echo "flow: $stage failed, log in $log" >&2
     exit 1
