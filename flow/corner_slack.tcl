@@ -8,3 +8,6 @@ foreach corner $::env(CORNERS) {
   }
 }
 close $stream
+
+# List unconstrained endpoints, missing port delays and loops
+check_setup -verbose > [file join $::env(REPORTS_DIR) 6_check_setup.rpt]

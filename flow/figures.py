@@ -100,10 +100,21 @@ def check_derate(results):
             raise FlowError(f"{path}: no {edge} derate of {factor}")
 
 
+def check_constraints(reports):
+    path = reports / "6_check_setup.rpt"
+    try:
+        text = path.read_text().strip()
+    except OSError as error:
+        raise FlowError(f"{path}: {error}") from error
+    if text:
+        raise FlowError(f"{path}: the constraints leave paths untimed: {text.splitlines()[0]}")
+
+
 def figures(work):
     tail = Path("sky130hd") / "gp_fll" / "base"
     logs, reports, results = (Path(work) / part / tail for part in ("logs", "reports", "results"))
     check_derate(results)
+    check_constraints(reports)
     violations = route_violations(logs, reports)
     slacks = corner_slacks(reports)
     check_final_metrics(logs, slacks)
