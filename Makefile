@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables
 
 test: unit signoff
 
@@ -67,6 +67,11 @@ crossed: layout
 	signoff sim $(CROSSED) trim --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_TRIM))) --out build/crossed/trim || status=1; \
 	exit $$status
+
+# Run the model at every corner and write the search bench's f(code) tables
+tables: layout
+	signoff sim signoff/gotphase.toml model --samples 0 -j 4 --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tables
+	python3 -m gotphase.model --tables build/tables/spec/model rtl/tables
 
 # Compare ring loads over temperature and process, about 15 minutes
 loadstudy:

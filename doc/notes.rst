@@ -659,6 +659,409 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    tail headroom at ss_n40C_1v62 (trial T1), and an NMOS pair needs inputs
    above its threshold.
 
+Model
+-----
+
+The model bench (``python3 -m gotphase.model``) builds the oscillator's
+frequency from block runs at the corner and compares it with gp_oscillator
+and its converters at code 16, run as the trim search runs a point:
+
+* the bias bench (tb/bias.sp on sign-off's netlist) gives ITAIL at every code,
+  from a ring tail copy with its drain at 1.0 V;
+* gp_replica_bias and gp_ring with their four converters run with the tails
+  set by a bench diode of the VBT device's size, at the currents of three
+  codes, and give the ring period, the crossing times of O0, O1 and O2, the
+  converters' delays, the slopes at the crossings and the ring's own tail
+  current from its supply;
+* one ring stage, taken from the gp_ring schematic with the extracted
+  capacitance of O1P on its outputs, and one converter at its trip point
+  give .noise at the crossing.
+
+The stage delay follows td = t0 + Q / ITAIL + R / ITAIL^2 through the three
+ring runs, and f = 1 / (16 td). Jitter is each crossing's rms noise over its
+slope, summed over 16 ring crossings and 2 converter crossings of an output
+period. It is an estimate from .noise, because ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+Ring runs from code 0
+   The first ring runs were at the tail currents of codes 0 and 31. At
+   ss_n40C_1v62 the ring never ran at code 0: VREF is 0.90 V there, and at
+   4.35 uA the replica stays 48 mV under VREF with VBL at the OTA's floor
+   of 0.51 V, so RDY never rises and the clamps hold the ring. The whole
+   oscillator does the same at code 0 (no frequency, VBL 0.51 V) and runs
+   at 3.37 MHz at code 8 (debug runs of the model's decks at
+   ss_n40C_1v62, extracted core). The ring runs now start at code 8.
+   At that corner the best code is 22, and the search meets no code
+   below 16. The limit is listed in the datasheet.
+
+Tail current ahead of EN
+   With the bench diode's current on from t = 0, the replica settled with
+   VBL at VSS and the replica output at 0.22 V at ss_n40C_1v62, codes 4 and
+   8, while the whole oscillator runs at code 8. The bias cell holds VBT at
+   VDD while EN is low, so the bench current now rises with EN.
+
+Two-point delay law, attempt 1
+   td = t0 + Q / ITAIL through ring runs at codes 8 and 31 (``signoff sim
+   signoff/gotphase.toml model``, four corners, extracted core, 2 ns step)
+   gave freq_error_pct 0.22 at tt, 0.09 at ss_125C_1v62, 0.23 at
+   ff_n40C_1v98 and 2.79 at ss_n40C_1v62, over the 2% limit. A ring run at
+   the code-16 current showed why: at ss_n40C_1v62 the stage delay is 18.62,
+   17.06 and 13.86 ns at codes 8, 16 and 31, so it is not linear in
+   1 / ITAIL. VBL is 0.58 V at code 8, and with a VREF of 0.89 V the VBL
+   stack leaves its linear region over part of the swing.
+
+Three-point delay law, attempt 2
+   The R / ITAIL^2 term and a third ring run at code 20 gave 0.07, 0.30,
+   0.06 and 0.07% at tt, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 (same
+   command, 2 ns step), and the 1 ns step of the final bench gives the
+   figures of the results table.
+
+Supply current of the drawn tails
+   The ring's supply current is 14% above that of a schematic tail copy
+   whose drain follows the ring's cs1 (5.01 against 4.39 uA a tail, RDY
+   high, in a model ring run at tt and code 0 made with RSW at 232 um while
+   the planted fault was tried). The drawn tail is
+   two w=4 devices, which LVS merges, while the bias cell's VBT diode and
+   the copies are one w=8 device of another model bin. The trim and RSW are
+   centred on the extracted core, so the frequency rows hold. The model
+   takes the tail current from the ring's supply, and the bias cell's diode
+   was left as it is.
+
+Frequency-lock search
+---------------------
+
+gp_fll (rtl/gp_fll.sv) sets the trim code at start-up by counting PH0 against
+the 1 MHz reference. After RESETN it drives code 16. For each bit from 4 down
+to 0 it sets the bit, waits 4 us for the bias, counts rising CK edges over 128
+REFCLK periods and clears the bit when the count is above 512. The code pair
+that the bit search ends on is then settled by counts: the code below and the
+code above are compared, and the one whose count is nearer 512 is kept.
+LOCKED then rises, and TRIM holds until the next reset.
+
+======== ========= ========================================================
+Port     Direction Function
+======== ========= ========================================================
+REFCLK   in        reference clock, 1 MHz
+RESETN   in        reset, active low, asserted asynchronously
+CK       in        PH0 of the macro, about 4 MHz
+TRIM     out [4:0] trim code, 16 while RESETN is low
+LOCKED   out       high from the end of the search until the next reset
+======== ========= ========================================================
+
+State machine
+~~~~~~~~~~~~~
+
+The search runs in the REFCLK domain. The edge counter is the only logic in
+the CK domain.
+
+======== ==================== ===============================================
+State    REFCLK periods       Action
+======== ==================== ===============================================
+SETTLE   4                    holds the new code while the bias settles
+WINDOW   128                  holds the count gate high
+DRAIN    3 at 4 MHz, 16 at    waits for the counter to stop, then takes its
+         most                 value, or 0 when the gate never comes back
+DECIDE   1                    keeps or clears the bit, sets the next code or
+                              the final code
+DONE     until reset          holds TRIM, with LOCKED high
+======== ==================== ===============================================
+
+When bit 0 is kept, the result was just measured and the code above it is
+measured next, unless the result is 31. When bit 0 is cleared, the code
+above the result was just measured, and the result itself was measured when
+its lowest set bit was kept. Only a result of 0, with every bit cleared, has
+no count, so code 0 is then measured. The search therefore takes five
+windows, or six when the pair needs one more count. On equal distances from
+512 the lower code is kept.
+
+The counter is 11 bits wide and stops at 2047, so a CK of up to 16 MHz is
+counted without wrapping.
+
+Clock domain crossings
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each single-bit signal crosses through two flip-flops, and the count
+crosses as a held value.
+
+=================== ============ ===========================================
+Signal              Direction    Use
+=================== ============ ===========================================
+RESETN release      into each    asserted asynchronously, released on the
+                    domain       second edge of that domain's clock
+count gate          REFCLK to CK the counter clears on the edge at which the
+                                 synchronised gate rises, and counts every
+                                 later edge while it is high
+gate, returned      CK to REFCLK the search reads the count only after this
+                                 flag has been seen high during the window
+                                 and then low
+count, 11 bits      CK to REFCLK read directly, because it has been still for
+                                 at least two REFCLK periods when the
+                                 returned flag falls, and changes again only
+                                 after the next gate
+=================== ============ ===========================================
+
+If CK never runs, the returned flag never rises, and after 16 REFCLK periods
+in DRAIN the search takes a count of 0 and moves on. A ring that has not
+started, such as the one at code 0 at ss_n40C_1v62 (Model), therefore moves
+the search up instead of stopping it. Without the limit the search waited
+in DRAIN for ever, with LOCKED low.
+
+Timing
+~~~~~~
+
+Each step takes 136 REFCLK periods: 4 to settle, 128 counting, 3 for the
+count to come back and 1 to decide. The table gives the time from the rising
+edge of RESETN to LOCKED in the search bench (``python3 -m gotphase.fll`` on
+the case tables of tests/cases/, Icarus 13).
+
+===================================== ======= ================
+Case tables                           Windows RESETN to LOCKED
+===================================== ======= ================
+fll_code_31, fll_middle and fll_dip   5       682.8 us
+fll_code_0                            6       818.8 us
+fll_stopped (one window times out)    6       831.8 us
+===================================== ======= ================
+
+The search therefore ends within about 820 us of the reset release. The
+gotphase architecture (section Logic) gives 6 x 132 us, and the settle wait
+and the return of the count flag add 4 periods to each step.
+
+Verification
+~~~~~~~~~~~~
+
+You run both Icarus benches with ``python3 -m gotphase.fll FOLDER`` (sign-off
+runs it as bench ``fll``). It checks every table first, compiles the benches
+with ``iverilog -g2012`` and prints ``failures`` and ``unknown_outputs``. It
+exits with an error, and prints no figure, when Icarus is missing, a bench
+does not compile, a table is missing or garbled, rtl/tables holds no table or
+a bench's result line is missing.
+
+The search bench (rtl/gp_fll_tb.sv) drives gp_fll with a 1 MHz REFCLK and an
+oscillator model (rtl/gp_osc_model.sv). The model reads the f(code) table
+given by ``+table=`` and follows TRIM 1.5 us after it changes, well inside
+the 4 us settle wait. The bench runs once for every corner table in
+rtl/tables and for the five synthetic tables below. It fails when LOCKED is
+not high within 1000 REFCLK periods of the reset release, when the final code
+is not a best code of the table, when TRIM or LOCKED moves in the 300 periods
+after lock, and when an output is unknown.
+
+================ ==========================================================
+Case table       What it checks
+================ ==========================================================
+fll_code_0       every count above 512, best code 0 (code 0 measured last)
+fll_code_31      every count below 512, best code 31 (no code above)
+fll_middle       monotonic, counts 503 at code 18 and 514 at code 19, so
+                 the last step must move up to 19
+fll_dip          top DAC bit 1.5 steps short, so code 15 runs above code 16,
+                 best code 16
+fll_stopped      no ring below code 9, best code 9, and the search meets
+                 the stopped ring at code 8
+================ ==========================================================
+
+The best code is taken from the rounded-down count of frequency x 128 us.
+The hardware count is not always that value, because the window opens at an
+arbitrary phase of CK and holds either the rounded-down count or one more.
+In the search bench runs above it read one more at code 16 of fll_middle
+(483 against 482) and at code 8 of fll_code_0 (619 against 618). The bench
+therefore accepts a code when its nearer possible count is no farther from
+512 than the farther possible count of the best code. Where two codes are
+equally far from 512, both pass.
+
+The reset test (rtl/gp_fll_reset_tb.sv) holds RESETN low with REFCLK and CK
+unknown for 2 us, then steps both clocks through x on every edge for 5 us,
+then runs clean clocks (1 MHz and 4.1 MHz) before releasing RESETN and
+running the search to lock. It records every output bit that is x or z at
+any point from 2 ns after RESETN falls, and prints their number.
+
+The planted fault (tests/faults/reversed_nearest_code.patch) turns the
+final comparison round, so the search keeps the code whose count is farther
+from 512. The search bench catches it on four of the five case tables and
+on the typical corner's table (fll_code_31 ends on code 31 with no final
+comparison), five failed checks in all (``python3 -m gotphase.fll`` on a
+patched copy).
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Reset at time 0
+   With RESETN set low at time 0, the asynchronous resets saw no falling
+   edge, and TRIM stayed unknown until the first REFCLK edge (0.5 us). The
+   benches now start RESETN unknown and drive it low at 1 ns.
+
+Model start
+   The oscillator model first followed TRIM with ``always @(TRIM)``, which
+   missed a TRIM that never changed after time 0, so CK never started. The
+   model now also wakes when its table has been read.
+
+Unknown check on a concatenation
+   Icarus 12 and 13 return true for ``$isunknown`` of any concatenation,
+   such as ``{TRIM, LOCKED}``, even when every bit is known. The search bench
+   reported hundreds of false unknown outputs. The benches now use the
+   reduction XOR (``^{TRIM, LOCKED} === 1'bx``) or test bit by bit.
+
+Icarus 12
+   The machine also holds Icarus 12 in /usr/bin, which rejects ``break`` and
+   a ``string`` argument to ``$fgets``. The table reader uses a while loop and
+   a reg buffer, and both benches give the same results on Icarus 12 and 13.
+
+Limits
+~~~~~~
+
+The search assumes that the frequency rises with the code. Where one DAC
+step runs backwards near the target, it can end one code from the best code,
+at an error of at most half a step plus half the backward step. The table
+tests/cases/fll_dip_miss.txt has the DAC of fll_dip with counts of 506 at
+code 16, 512 at code 15 and 518 at code 17. The search never measures code
+15 there and ends on code 16, 1.2% from 4 MHz, where code 15 is exact. The
+fll bench does not run this table. It is kept as a listed miss, and
+tests/test_fll.py checks that the search bench reports it as one failure
+on code 16. A corner table with such a step near its target would fail
+logic_bench, because the bench compares with the best code of the whole
+table.
+
+Place and route of the frequency-lock search
+--------------------------------------------
+
+gp_fll is placed and routed by the kit's stock OpenROAD flow on sky130hd.
+The script ``flow/run.sh`` takes ``rtl/gp_fll.sv`` through synthesis,
+floorplan, placement, clock tree, routing and the final report in
+``build/flow``, and then reads three figures from the flow's own final
+reports. You run it from the project's root::
+
+   bash flow/run.sh
+
+Progress goes to stderr, and stdout carries exactly three lines::
+
+   route_violations = 0
+   slack_slow_ns = 0.1546
+   slack_fast_ns = 0.1126
+
+The bench ``flow`` in the sign-off configuration runs the same command once,
+with no corners, because the flow times its own two Liberty views whatever
+the analog corner. The rows logic_routed, logic_slack_slow and
+logic_slack_fast read its figures. To run the flow on another copy of the
+RTL, name the file in ``GP_FLL_RTL``.
+
+Settings
+~~~~~~~~
+
+==========================  ==============================================
+Setting                     Value
+==========================  ==============================================
+Platform                    sky130hd
+HDL front end               slang (``SYNTH_HDL_FRONTEND``)
+Slow view (``slow``)        sky130_fd_sc_hd__ss_n40C_1v60
+Fast view (``fast``)        sky130_fd_sc_hd__ff_n40C_1v95
+Hold repair margin          0.1 ns (``HOLD_SLACK_MARGIN``)
+Core utilisation            30%
+Placement density           0.60
+Threads                     2 (``NUM_CORES``)
+ABC delay target            125000 ps (``ABC_CLOCK_PERIOD_IN_PS``)
+==========================  ==============================================
+
+Both views come from the PDK's own Liberty folder and are the nearest to the
+macro's supply range of 1.62 to 1.98 V. The cold slow view is used because
+it is the slower one for data at 1.60 V. A standalone OpenROAD session on the
+routed gp_fll of the run below, reading four views, gave a longest
+register-to-register arrival of 12.07 ns on refclk and 6.17 ns on ck with
+ss_n40C_1v60, against 10.51 ns and 5.79 ns with ss_100C_1v60. Every view met
+setup and hold in that session (worst hold 0.1116 ns, at ff_n40C_1v95).
+
+The ABC delay target is set by hand, because the flow otherwise takes the
+first ``-period`` of the SDC, which is REFCLK's 1000 ns, as 1000 ps.
+
+Clocks and constraints
+~~~~~~~~~~~~~~~~~~~~~~
+
+=======  ======  =======  ===============================================
+Clock    Port    Period   Ports timed against it
+=======  ======  =======  ===============================================
+refclk   REFCLK  1000 ns  RESETN in (200 ns max), TRIM and LOCKED out
+                          (200 ns max), all with 0 ns min
+ck       CK      125 ns   RESETN in (25 ns max, 0 ns min)
+=======  ======  =======  ===============================================
+
+CK is PH0, which runs at 4 MHz only at the best code. The search tries every
+bit on its way down, so PH0 meets codes up to 31, where the tail current is
+75/60 of that at code 16. At ff_n40C_1v98 the best code is 10, so code 16
+runs at about 4.4 MHz and code 31 at about 5.6 MHz, an estimate that takes
+the frequency as proportional to the tail current. CK is therefore timed at
+8 MHz, which also covers an uneven PH0 duty cycle.
+
+The two clocks are asynchronous (``set_clock_groups -asynchronous``),
+because the domains meet only through the two-flop synchronisers and the
+count handshake of gp_fll. RESETN clears both domains, so its input delay is
+given against each clock. Inputs are driven by sky130_fd_sc_hd__buf_2 and
+outputs carry 20 fF.
+
+The SDC applies a 5% derate to cell and net delays
+(``set_timing_derate -early 0.95`` and ``-late 1.05``). The flow carries it
+into the SDC of every stage, so the timing repairs and the final report both
+see it. The script fails if the SDC of the final report does not hold both
+factors.
+
+Figures
+~~~~~~~
+
+route_violations is the detailed router's count of DRC violations, checked
+against the violations listed in its report, plus the nets with antenna
+violations after routing. slack_slow_ns and slack_fast_ns are each the worst
+of setup and hold slack at that view. They are written by
+``flow/corner_slack.tcl``, which the flow sources at the end of its final
+report, after OpenRCX extraction, and they must agree within 1 ps with the
+final report's own worst setup and hold slack over both views. The same
+hook runs ``check_setup``, which must find no unconstrained endpoint, no
+port without a delay and no loop. A failed stage, a missing or unreadable
+report, a view with no constrained path, an untimed path or a disagreement
+ends the script with exit status 1 and no figure.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/gotphase.toml flow`` (no
+corners) on gp_fll as committed with its search bench. ``bash flow/run.sh``
+in a clean clone, with an empty ``HOME`` and no other variables set, gave
+the same figures.
+
+==========================  ============  ============
+Figure                      slow          fast
+==========================  ============  ============
+Setup slack                 99.28 ns      99.74 ns
+Hold slack                  0.1546 ns     0.1126 ns
+Row figure (worst)          0.1546 ns     0.1126 ns
+==========================  ============  ============
+
+===========================  ======================================
+Result                       Value
+===========================  ======================================
+Route violations             0 (0 DRC, 0 antenna nets)
+Die                          128.5 um x 128.5 um
+Standard cells               729 (84 flip-flops, 30 timing repair
+                             buffers, 13 clock buffers), fillers
+                             and taps aside
+Utilisation                  36%
+Run time, 2 threads          4 min 38 s (signoff sim), 4 min 23 s
+                             and 5 min 49 s of CPU (clean clone)
+===========================  ======================================
+
+The setup slack is large because CK is timed at 8 MHz, and its worst path is
+RESETN against ck. The slack figures are hold figures, set by the hold
+repair margin of 0.1 ns.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Corner slack report
+   The first report hook called ``report_worst_slack -corner``, which the
+   OpenSTA inside this OpenROAD rejects (STA-0562), and the final report
+   stopped. The hook now calls ``sta::worst_slack -corner``.
+
+Stale final report
+   After that failure the final report's log stayed in place, so a second
+   ``make finish`` skipped the step, exited 0 and left the old, broken
+   slack report. The script therefore empties ``build/flow`` before every
+   run and reads figures only after every stage has passed.
+
 Crossed corners
 ---------------
 
@@ -1057,6 +1460,52 @@ Transient step of the phases bench
    runs at 1 ns to 3.2 us, which leaves room for a start-up of up to 2.0 us
    and four good cycles after it. A longer start-up fails the measurement,
    because too few good cycles remain.
+
+Step and tolerance of the macro benches
+   The phases bench was run with the step, the stop time and reltol changed
+   in copies of tb/phases.sp and signoff/gotphase.toml (``signoff sim
+   signoff/gotphase.toml phases --corner NAME --samples 0``, extracted core,
+   one run at a time where a CPU time is given). The reference is the
+   setting of the last clean-clone run (reltol 1e-4, 1 ns, EN at 0.2 us,
+   stop 3.2 us), and its ss_n40C_1v62 line is taken from that run (commit
+   75d991a).
+
+   ============= ========= ====== ========== ========== =================
+   Corner        reltol    Step   Stop, EN   f (MHz)    Spacings (deg)
+   ============= ========= ====== ========== ========== =================
+   tt_027C_1v80  1e-4      1 ns   3.2, 0.2   4.0757     44.987 to 45.024
+   tt_027C_1v80  1e-4      2 ns   3.2, 0.2   4.0757     44.952 to 45.050
+   tt_027C_1v80  5e-4      1 ns   3.2, 0.2   4.0758     44.973 to 45.038
+   tt_027C_1v80  1e-3      1 ns   3.2, 0.2   4.0762     44.898 to 45.115
+   tt_027C_1v80  1e-3      0.5 ns 3.2, 0.2   4.0765     44.882 to 45.125
+   tt_027C_1v80  1e-3      1 ns   2.8, 0.1   4.0760     44.883 to 45.098
+   tt_027C_1v80  1e-3      2 ns   2.8, 0.1   4.0742     44.702 to 45.319
+   tt_027C_1v80  1e-3      4 ns   2.8, 0.1   4.0677     43.174 to 47.431
+   ff_n40C_1v98  1e-4      1 ns   2.8, 0.1   4.4168     44.977 to 45.023
+   ff_n40C_1v98  1e-3      1 ns   2.8, 0.1   4.4165     44.904 to 45.121
+   ss_n40C_1v62  1e-4      1 ns   3.2, 0.2   3.7009     44.953 to 45.053
+   ss_n40C_1v62  1e-3      2 ns   2.8, 0.1   3.6957     44.265 to 45.464
+   ss_n40C_1v62  1e-3      1 ns   2.8, 0.1   3.7000     44.876 to 45.178
+   ss_n40C_1v62  5e-4      1 ns   2.8, 0.1   3.7005     44.800 to 45.236
+   ============= ========= ====== ========== ========== =================
+
+   The step barely sets the run time at reltol 1e-4 (193 s at 1 ns and 197 s
+   at 2 ns of CPU at tt), because the circuit's own edges limit it there.
+   reltol 1e-3 halves it (94 s at 1 ns, 2.8 us). At reltol 1e-3 a 2 ns step
+   moves the period by 0.044% against 1 ns at tt but by 0.116% at
+   ss_n40C_1v62, with spacings off by up to 0.73 degree, so 1 ns is the
+   largest step that moves the period by under 0.1% against half of it at
+   every corner tried (0.5 ns against 1 ns: 0.007% at tt). The oscillator
+   runs of the trim, drift and model benches use the same step: at tt
+   their 2 ns period was 0.093% from the 1 ns one (model reference run,
+   4.0720 against 4.0758 MHz). At 1 ns and reltol 1e-3 the period is within
+   0.02% and each spacing within 0.18 degree of the reltol 1e-4 runs.
+   The spacing mismatch sigma takes the mean of four cycles, which moved by
+   at most 0.02 degree.
+
+   EN now rises at 0.1 us and the run stops at 2.8 us. The slowest start-up
+   is 1.58 us (ss_n40C_1v62), so four good cycles end by about 2.43 us. A
+   longer start-up fails the measurement, which finds too few good cycles.
 
 Last full run
    ``make test`` in a work tree (not a clean clone), 8 cores: the unit

@@ -48,7 +48,7 @@ cl7 ph7 0 200f
 set num_threads=1
 save v(q0) v(q1) v(q2) v(q3) v(qb0) v(qb1) v(qb2) v(qb3) v(half)
 echo "latch_spacing: transient to 2.1 us"
-tran 0.05n 2.1u
+tran 0.2n 2.1u
 let vmid = v(half)[0]
 let valid = 1
 let worst = 0

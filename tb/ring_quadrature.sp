@@ -48,7 +48,7 @@ cck270 ck270 0 10f
 set num_threads=1
 save o0p o0n o2p o2n vbl rdy
 echo "ring_quadrature: transient to 3.4 us"
-tran 0.2n 3.4u
+tran 1n 3.4u
 let d0 = v(o0p) - v(o0n)
 let d2 = v(o2p) - v(o2n)
 let valid = 1

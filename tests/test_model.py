@@ -161,3 +161,15 @@ def test_table_has_every_code(tmp_path):
     assert lines[0].startswith("#") and lines[1].startswith("#")
     assert lines[2] == "0 3.100000e+06"
     assert len([line for line in lines if line and not line.startswith("#")]) == 32
+
+
+def test_tables_are_copied_with_their_corner_and_a_garbled_one_fails(tmp_path):
+    runs = tmp_path / "runs"
+    (runs / "ss_n40C_1v62").mkdir(parents=True)
+    model.write_table(runs / "ss_n40C_1v62" / "table.txt", "ss_n40C_1v62", [3e6 + 5e4 * code for code in range(32)])
+    assert model.copy_tables(runs, tmp_path / "out") == 0
+    text = (tmp_path / "out" / "ss_n40C_1v62.txt").read_text()
+    assert "at ss_n40C_1v62" in text and "\n31 4.550000e+06\n" in text
+    (runs / "ss_n40C_1v62" / "table.txt").write_text("0 3e6\n1 x\n")
+    assert model.copy_tables(runs, tmp_path / "out") == 1
+    assert model.copy_tables(tmp_path / "none", tmp_path / "out") == 1
