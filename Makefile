@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture plots datasheet
 
 test: unit signoff
 
@@ -71,6 +71,26 @@ crossed: layout
 # Compare ring loads over temperature and process, about 15 minutes
 loadstudy:
 	python3 -m gotphase.loadstudy --out build/loadstudy --jobs 3
+
+# Draw the datasheet's plots from a sign-off run folder
+# TABLES names another folder of model tables where the run has no model bench,
+# and TABLESNAME the run that made them.
+RUN ?=
+TABLES ?=
+RUNNAME ?=
+TABLESNAME ?=
+plots:
+	@test -n "$(RUN)" || { echo "plots: give the run folder, for example RUN=build/signoff/gotphase/spec"; exit 1; }
+	python3 -m gotphase.plot phases $(RUN)/phases/tt_027C_1v80/phases.txt doc/phases.png
+	python3 -m gotphase.plot trim $(RUN) doc/frequency_code.png $(if $(TABLES),--tables $(TABLES))
+	python3 -m gotphase.plot drift $(RUN) doc/frequency_temperature.png
+	python3 -m gotphase.plot sigma $(RUN) doc/spacing_mismatch.png
+
+# Write the results of a sign-off run into the datasheet, with its plots
+datasheet:
+	@test -n "$(RUNNAME)" || { echo "datasheet: name the run, for example RUNNAME=\"clean-clone run of commit abc1234, bash .ci/run, 8 cores\""; exit 1; }
+	@$(MAKE) --no-print-directory plots
+	python3 -m gotphase.datasheet $(RUN) --name "$(RUNNAME)" --out doc/results.rst $(if $(TABLES),--tables $(TABLES) --tables-name "$(TABLESNAME)")
 
 # Write the synthetic waveforms of the measurement tests
 cases:
