@@ -313,8 +313,9 @@ the ring's duty cycle.
 
 The period jitter is an estimate from .noise, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The model
-takes the rms output noise of one ring stage and of one converter at its
-crossing point, divides each by the slope there, and adds the 16 ring
-crossings and the 2 converter crossings of one output period in root sum
-of squares. The ``model_agreement`` row compares the model's frequency with
+takes the rms noise of one ring stage at its output and of one converter
+referred to its input, each at the crossing and above the output frequency,
+divides each by the ring's slope there, and adds the 16 ring crossings and
+the 2 converter crossings of one output period in root sum of squares. The
+converter's noise is taken up to 1/(2 d), where d is its delay. The ``model_agreement`` row compares the model's frequency with
 the transistors at each corner, and the ``jitter`` row holds the estimate.

@@ -13,6 +13,8 @@ TRIM[4:0] -->  |  `-- ISW, VBP --> gp_replica_bias --VBL, RDY--^
 EN ---------->
 ```
 
+The datasheet, doc/datasheet.rst, is the user guide: pins, operating conditions, the results at every corner with their runs, the plots, the start-up sequence, the trim range, the frequency-lock search and what is not met.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -59,7 +61,7 @@ The planted layout fault (the shields of O3P and O3N left out) is caught by the 
 
 ## Using it
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, Magic, netgen, KLayout with its Python module (found through `$PYTHON_EXE`), and the sign-off command `signoff`, which this project requires as a tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, Magic, netgen, KLayout with its Python module (found through `$PYTHON_EXE`), Icarus Verilog, the stock OpenROAD flow with its Yosys and OpenROAD under `$FLOW_HOME`, and the sign-off command `signoff`, which this project requires as a tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -70,6 +72,10 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 | `make cases` | writes the synthetic waveforms of the measurement tests again |
 | `make layout` | draws gp_ring, gp_replica_bias and gp_latch_ring into build/gds from layout/core.py |
 | `make picture` | writes doc/gp_ring.png, the drawn ring |
+| `make tables` | runs the model at every corner and writes the frequency-lock search's f(code) tables into rtl/tables |
+| `make datasheet RUN=build/signoff/gotphase/spec RUNNAME="..."` | writes doc/results.rst and the datasheet's plots from a sign-off run folder |
+| `bash flow/run.sh` | takes gp_fll through the kit's stock OpenROAD flow into build/flow and prints its route violations and slacks |
+| `python3 -m gotphase.fll FOLDER` | runs the search bench and the reset test of gp_fll in Icarus |
 | `make loadstudy` | runs the study of the ring's load over temperature, codes and corners (about 15 minutes) |
 
 ## Files
@@ -78,8 +84,10 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 |---|---|
 | cells/ | one subcircuit a file, and gotphase.sp with gp_oscillator and the macro |
 | tb/ | ngspice benches |
-| gotphase/ | the phase measurement, the trim search, the drift bench and the load study |
+| gotphase/ | the phase measurement, the trim search, the drift bench, the model, the search's Icarus benches, the datasheet generator and the studies |
+| rtl/ | the frequency-lock search gp_fll, its oscillator model, its benches and the model's f(code) tables |
+| flow/ | the OpenROAD flow script of gp_fll |
 | layout/ | the layout script and the picture generator |
 | tests/ | unit tests, synthetic cases, and the planted faults |
 | signoff/ | the sign-off configurations (the macro and each drawn cell), the specification's limits and the open items |
-| doc/ | design review, design notes and plots |
+| doc/ | datasheet, design review, design notes and plots |
