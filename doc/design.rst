@@ -107,3 +107,35 @@ and its half-cell is drawn with the ring's rows. You rebuild the GDS with
 
 .. image:: gp_ring.png
    :alt: The drawn gp_ring
+
+Frequency-lock search
+---------------------
+
+gp_fll (rtl/gp_fll.sv) follows the plan's search, with three departures.
+
+* Each count window takes 136 REFCLK periods, not 132: 4 to settle, 128 to
+  count, up to 3 for the gate to come back through the CK domain and 1 to
+  decide. The search takes five windows, or six when the code pair still
+  needs a count, so LOCKED rises 682.8 or 818.8 us after RESETN is
+  released (search bench, Icarus).
+* The pair step counts only the code of the pair that has no count yet,
+  because the bit search has already counted the other one.
+* A count gate that has not come back 16 REFCLK periods after the window
+  closes counts as 0 edges. A ring that has not started (code 0 at
+  ss_n40C_1v62) then moves the search up, where without the limit it
+  waited for ever with LOCKED low.
+
+The search bench runs around an oscillator model that reads the model's
+f(code) table of each corner (rtl/tables, written by ``make tables``) and
+five synthetic tables in tests/cases, one with no ring below code 9.
+
+Model
+-----
+
+The model (gotphase/model.py) takes the stage delay as td = t0 + Q / ITAIL
++ R / ITAIL^2 through three ring runs at the tail currents of codes 8, 20
+and 31. The plan's linear load gives td = Q / ITAIL alone. A law with two
+terms through codes 8 and 31 missed the transistors by 2.79% at
+ss_n40C_1v62, where VBL at low codes leaves the load's linear region
+(Design notes, Model). The ring runs start at code 8, because at
+ss_n40C_1v62 the ring does not start at code 0.
