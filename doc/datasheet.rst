@@ -238,40 +238,68 @@ to 0 it sets the bit, waits 4 REFCLK periods for the bias, counts rising CK
 edges over 128 REFCLK periods and clears the bit when the count is above
 512. It then compares the counts of the code it ended on and of the code
 above, measuring whichever has no count yet, and keeps the one nearer 512.
-LOCKED rises and TRIM holds until the next reset. A CK that never returns
-the count gate, as a ring that has not started, counts as no edges, so the
-search moves up instead of stopping.
+LOCKED rises and TRIM holds until the next reset.
 
-Each count window takes 136 REFCLK periods with its settling and decision.
-The search takes five windows, and six when it keeps bit 0 (the code above
-is then counted again) or ends on code 0. A window whose count never comes
-back waits 13 periods longer. The table gives the time from the rising edge
-of RESETN to LOCKED in the search bench (``python3 -m gotphase.fll``,
-Icarus, around the oscillator model on the synthetic case tables).
+A window in which CK does not run is repeated at the same code, up to 16
+times. This covers a CK that starts up to about 110 us after the reset
+release and a CK that stops across two windows. A code whose window never
+runs is read as stopped. It counts as above 512 when a lower code has
+counted edges and as below 512 otherwise, and it is never kept. If the
+search would end on a stopped code, LOCKED stays low and TRIM holds until
+the next reset.
+
+Each count window takes 136 REFCLK periods with its settling and decision,
+and a stopped window 113. The search takes five windows, and six when it
+keeps bit 0 (the code above is then counted again) or ends on code 0. The
+table gives the time from the rising edge of RESETN to LOCKED in the search
+bench (``python3 -m gotphase.fll`` in run folder fllfix, Icarus, around the
+oscillator model).
 
 .. list-table::
    :header-rows: 1
 
-   * - Case table
+   * - Case
      - Content
      - Windows
      - RESETN to LOCKED
-   * - fll_code_31, fll_middle, fll_dip
-     - best codes 31, 19 and 16
+   * - tt_027C_1v80, ss_125C_1v62, fll_code_31, fll_middle, fll_dip
+     - best codes 15, 22, 31, 19 and 16
      - 5
      - 682.8 us
-   * - fll_code_0
-     - best code 0
+   * - ff_n40C_1v98, ss_n40C_1v62, fll_code_0
+     - best codes 10, 22 and 0
      - 6
      - 818.8 us
    * - fll_stopped
      - no ring below code 9, best code 9
-     - 6, one timed out
-     - 831.8 us
+     - 6, one stopped
+     - 795.8 us
+   * - fll_stopped_high
+     - no ring at codes 24 to 31, best code 23
+     - 6, two stopped
+     - 772.8 us
+   * - fll_dead
+     - no ring at any code
+     - 5, all stopped
+     - LOCKED stays low
+   * - tt_027C_1v80, CK 12 us late
+     - best code 15
+     - 5, one repeat
+     - 689.8 us
+   * - tt_027C_1v80, CK 50 us late
+     - best code 15
+     - 5, seven repeats
+     - 731.8 us
+   * - tt_027C_1v80, CK low from 200 to 320 us
+     - best code 15
+     - 5, three repeats
+     - 863.8 us
 
 The search assumes that the frequency rises with the code. Where one DAC
-step runs backwards near the target, it can end one code from the best
-code.
+step runs backwards near the target, it can end one or two codes from the
+best code, within half a step plus half the backward step. A pause of CK
+that starts and ends inside one count window is not detected and shortens
+that count.
 
 What is not met
 ---------------

@@ -111,23 +111,35 @@ and its half-cell is drawn with the ring's rows. You rebuild the GDS with
 Frequency-lock search
 ---------------------
 
-gp_fll (rtl/gp_fll.sv) follows the plan's search, with three departures.
+gp_fll (rtl/gp_fll.sv) follows the plan's search, with four departures.
 
 * Each count window takes 136 REFCLK periods, not 132: 4 to settle, 128 to
   count, up to 3 for the gate to come back through the CK domain and 1 to
   decide. The search takes five windows, or six when the code pair still
   needs a count, so LOCKED rises 682.8 or 818.8 us after RESETN is
-  released (search bench, Icarus).
+  released when CK runs from the start (search bench, Icarus).
 * The pair step counts only the code of the pair that has no count yet,
   because the bit search has already counted the other one.
-* A count gate that has not come back 16 REFCLK periods after the window
-  closes counts as 0 edges. A ring that has not started (code 0 at
-  ss_n40C_1v62) then moves the search up, where without the limit it
-  waited for ever with LOCKED low.
+* A window is repeated at the same code when the gate returned from the CK
+  domain is still high before it opens, is not back by the third REFCLK edge
+  after it opens, or is not low 16 periods after it closes. After 16
+  attempts the window is stopped. A stopped window reads as above 512 when a
+  lower code has counted edges, because the ring stops at the top of the
+  replica's range, and as below 512 otherwise, because the ring does not
+  start at low codes (code 0 at ss_n40C_1v62). A late start of CK, a pause
+  across two windows and a ring stopped at high codes therefore no longer
+  move the result.
+* A stopped code is never kept. When the search would end on one, it stops
+  in a fault state with LOCKED low and TRIM held until the next reset.
+
+Where one DAC step runs backwards near the target, the search can end one or
+two codes from the best code, within half a step plus half the backward
+step.
 
 The search bench runs around an oscillator model that reads the model's
-f(code) table of each corner (rtl/tables, written by ``make tables``) and
-five synthetic tables in tests/cases, one with no ring below code 9.
+f(code) table of each corner (rtl/tables, written by ``make tables``), seven
+synthetic tables in tests/cases and three runs of the typical table with CK
+started late or held low.
 
 Model
 -----

@@ -745,7 +745,8 @@ REFCLK   in        reference clock, 1 MHz
 RESETN   in        reset, active low, asserted asynchronously
 CK       in        PH0 of the macro, about 4 MHz
 TRIM     out [4:0] trim code, 16 while RESETN is low
-LOCKED   out       high from the end of the search until the next reset
+LOCKED   out       high from the end of the search until the next reset, and
+                   never high on a code whose ring was stopped
 ======== ========= ========================================================
 
 State machine
@@ -757,13 +758,16 @@ the CK domain.
 ======== ==================== ===============================================
 State    REFCLK periods       Action
 ======== ==================== ===============================================
-SETTLE   4                    holds the new code while the bias settles
-WINDOW   128                  holds the count gate high
+SETTLE   4, up to 16          holds the new code while the bias settles, then
+                              opens the window once the returned gate is low
+WINDOW   128                  holds the count gate high, and gives the window
+                              up if the gate is not back by the third edge
 DRAIN    3 at 4 MHz, 16 at    waits for the counter to stop, then takes its
-         most                 value, or 0 when the gate never comes back
+         most                 value
 DECIDE   1                    keeps or clears the bit, sets the next code or
                               the final code
 DONE     until reset          holds TRIM, with LOCKED high
+FAULT    until reset          holds TRIM, with LOCKED low
 ======== ==================== ===============================================
 
 When bit 0 is kept, the result was just measured and the code above it is
@@ -776,6 +780,43 @@ windows, or six when the pair needs one more count. On equal distances from
 
 The counter is 11 bits wide and stops at 2047, so a CK of up to 16 MHz is
 counted without wrapping.
+
+Repeated and stopped windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A window is repeated at the same code when the returned gate hangs in any of
+three ways:
+
+* it is still high 16 periods after SETTLE begins, so the CK side has not
+  seen the last gate fall (CK held while the gate was high);
+* it is not high at the third REFCLK edge after the window opens, so CK did
+  not run at the start of the window (a late start);
+* it is not low 16 periods after the window closes, so CK stopped during the
+  window.
+
+Each code has 16 attempts, counted by the attempt register. After the
+sixteenth the window is stopped. A window given up when it opens costs 7
+periods, so the attempts cover a ring that starts up to about 110 us after
+the reset release, and a gate held high by a stopped CK for up to about
+250 us.
+
+The third edge is the earliest that every running ring meets. The gate is
+set on a REFCLK edge, two CK edges take it through the CK flops (under 1 us
+above 2 MHz) and two REFCLK edges bring it back. A CK that starts after the
+window opens but still meets the third edge loses at most about 0.6 us of
+count (under 3 edges at 4 MHz, 0.5%). One edge later would allow about
+1.6 us (1.3%), which would take most of the 1.5% frequency row. A CK below
+2 MHz can miss the third edge and is then read as stopped. The lowest
+frequency in the corner tables is 2.89 MHz (code 0, ss_125C_1v62).
+
+A stopped window reads as above 512 when a lower code has counted edges,
+because the ring then stops at the top of the replica's range, and as below
+512 otherwise, because the ring does not start at low codes, as at code 0 at
+ss_n40C_1v62 (Model). A window that comes back with a count of 0 is treated
+as stopped. A stopped code is never kept in the pair step. If the search
+would still end on one, it goes to FAULT, with LOCKED low and TRIM held,
+until the next reset. A ring that runs at no code therefore ends in FAULT at
+code 31 after five stopped windows, 566.8 us after the reset release.
 
 Clock domain crossings
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -791,40 +832,49 @@ RESETN release      into each    asserted asynchronously, released on the
 count gate          REFCLK to CK the counter clears on the edge at which the
                                  synchronised gate rises, and counts every
                                  later edge while it is high
-gate, returned      CK to REFCLK the search reads the count only after this
-                                 flag has been seen high during the window
-                                 and then low
+gate, returned      CK to REFCLK a window opens only while this flag is low,
+                                 must see it high by the third edge and
+                                 reads the count only after it falls again
 count, 11 bits      CK to REFCLK read directly, because it has been still for
                                  at least two REFCLK periods when the
                                  returned flag falls, and changes again only
                                  after the next gate
 =================== ============ ===========================================
 
-If CK never runs, the returned flag never rises, and after 16 REFCLK periods
-in DRAIN the search takes a count of 0 and moves on. A ring that has not
-started, such as the one at code 0 at ss_n40C_1v62 (Model), therefore moves
-the search up instead of stopping it. Without the limit the search waited
-in DRAIN for ever, with LOCKED low.
+The counter clears only when the synchronised gate rises. If CK stops while
+the gate is high, both CK flops hold it high, and a later window would add
+its edges to the old count. Opening only on a low returned flag, at least
+four periods after the gate fell, rules this out, because a CK side that
+still holds the gate keeps the flag high.
 
 Timing
 ~~~~~~
 
 Each step takes 136 REFCLK periods: 4 to settle, 128 counting, 3 for the
-count to come back and 1 to decide. The table gives the time from the rising
-edge of RESETN to LOCKED in the search bench (``python3 -m gotphase.fll`` on
-the case tables of tests/cases/, Icarus 13).
+count to come back and 1 to decide. A stopped window takes 113. The table
+gives the time from the rising edge of RESETN to LOCKED for every run of the
+search bench (``python3 -m gotphase.fll`` in run folder fllfix, Icarus 13).
 
-===================================== ======= ================
-Case tables                           Windows RESETN to LOCKED
-===================================== ======= ================
-fll_code_31, fll_middle and fll_dip   5       682.8 us
-fll_code_0                            6       818.8 us
-fll_stopped (one window times out)    6       831.8 us
-===================================== ======= ================
+========================================= ======== ========== ================
+Run                                       Windows  Repeated   RESETN to LOCKED
+========================================= ======== ========== ================
+tt_027C_1v80, ss_125C_1v62, fll_code_31,  5        0          682.8 us
+fll_middle and fll_dip
+ff_n40C_1v98, ss_n40C_1v62 and fll_code_0 6        0          818.8 us
+fll_stopped                               6, one   15         795.8 us
+                                          stopped
+fll_stopped_high                          6, two   30         772.8 us
+                                          stopped
+fll_dead                                  5, all   75         no LOCKED, FAULT
+                                          stopped             at 566.8 us
+tt_027C_1v80, CK 12 us late               5        1          689.8 us
+tt_027C_1v80, CK 50 us late               5        7          731.8 us
+tt_027C_1v80, CK low from 200 to 320 us   5        3          863.8 us
+========================================= ======== ========== ================
 
-The search therefore ends within about 820 us of the reset release. The
-gotphase architecture (section Logic) gives 6 x 132 us, and the settle wait
-and the return of the count flag add 4 periods to each step.
+The search therefore ends within about 870 us of the reset release in every
+run. The gotphase architecture (section Logic) gives 6 x 132 us, and the
+settle wait and the return of the count flag add 4 periods to each step.
 
 Verification
 ~~~~~~~~~~~~
@@ -833,39 +883,69 @@ You run both Icarus benches with ``python3 -m gotphase.fll FOLDER`` (sign-off
 runs it as bench ``fll``). It checks every table first, compiles the benches
 with ``iverilog -g2012`` and prints ``failures`` and ``unknown_outputs``. It
 exits with an error, and prints no figure, when Icarus is missing, a bench
-does not compile, a table is missing or garbled, rtl/tables holds no table or
-a bench's result line is missing.
+does not compile or stops, a table is missing or garbled, rtl/tables holds no
+table or a bench's result line is missing.
 
 The search bench (rtl/gp_fll_tb.sv) drives gp_fll with a 1 MHz REFCLK and an
 oscillator model (rtl/gp_osc_model.sv). The model reads the f(code) table
 given by ``+table=`` and follows TRIM 1.5 us after it changes, well inside
-the 4 us settle wait. The bench runs once for every corner table in
-rtl/tables and for the five synthetic tables below. It fails when LOCKED is
-not high within 1000 REFCLK periods of the reset release, when the final code
-is not a best code of the table, when TRIM or LOCKED moves in the 300 periods
-after lock, and when an output is unknown.
+the 4 us settle wait. A frequency of 0 is a stopped ring. The model holds CK
+low while its EN input is low and starts again 37 ns after EN rises. The
+bench drives EN from three plusargs, each in us after the reset release:
 
-================ ==========================================================
-Case table       What it checks
-================ ==========================================================
-fll_code_0       every count above 512, best code 0 (code 0 measured last)
-fll_code_31      every count below 512, best code 31 (no code above)
-fll_middle       monotonic, counts 503 at code 18 and 514 at code 19, so
-                 the last step must move up to 19
-fll_dip          top DAC bit 1.5 steps short, so code 15 runs above code 16,
-                 best code 16
-fll_stopped      no ring below code 9, best code 9, and the search meets
-                 the stopped ring at code 8
-================ ==========================================================
+======================== ==================================================
+Plusarg                  Effect
+======================== ==================================================
+``+ck_late_us=``         CK starts this long after the release
+``+ck_pause_us=``        CK is held low from this time
+``+ck_pause_length_us=`` for this long, and must be given with the pause
+======================== ==================================================
+
+The bench runs once for every corner table in rtl/tables, for the seven
+synthetic tables below and for three stimuli on the typical table. It fails
+when LOCKED is not high within 1000 REFCLK periods of the reset release,
+when the final code is not a best code of the table, when TRIM or LOCKED
+moves in the 300 periods after the end of the search, and when an output is
+unknown. On a table where no code runs, it fails instead if LOCKED rises.
+
+===================== =====================================================
+Case                  What it checks
+===================== =====================================================
+fll_code_0            every count above 512, best code 0 (code 0 measured
+                      last)
+fll_code_31           every count below 512, best code 31 (no code above)
+fll_middle            monotonic, counts 503 at code 18 and 514 at code 19,
+                      so the last step must move up to 19
+fll_dip               top DAC bit 1.5 steps short, so code 15 runs above
+                      code 16, best code 16
+fll_stopped           no ring below code 9, best code 9, and the search
+                      meets the stopped ring at code 8, which must read as
+                      below 512
+fll_stopped_high      no ring at codes 24 to 31, best code 23, and code 24
+                      must read as above 512 in the bit search and must not
+                      be kept in the pair step
+fll_dead              no ring at any code, so LOCKED must stay low and TRIM
+                      must hold
+tt, CK 12 us late     the first window is repeated once, and the late
+                      start must not shorten the count of code 16
+tt, CK 50 us late     the first window is repeated seven times
+tt, CK low from 200   CK stops inside the window of code 8 and is still
+to 320 us             held when the next window is due, so the counter must
+                      be cleared before code 8 is counted again
+===================== =====================================================
 
 The best code is taken from the rounded-down count of frequency x 128 us.
 The hardware count is not always that value, because the window opens at an
 arbitrary phase of CK and holds either the rounded-down count or one more.
-In the search bench runs above it read one more at code 16 of fll_middle
-(483 against 482) and at code 8 of fll_code_0 (619 against 618). The bench
-therefore accepts a code when its nearer possible count is no farther from
-512 than the farther possible count of the best code. Where two codes are
-equally far from 512, both pass.
+In the runs above it read one more at code 16 of fll_middle (483 against
+482) and at code 8 of fll_code_0 (619 against 618). The bench therefore accepts a code when its nearer possible count is no
+farther from 512 than the farther possible count of the best code. Where two
+codes are equally far from 512, both pass. A code at 0 Hz is never accepted.
+
+Each new case fails on the search as it was before the repeated and stopped
+windows were added: fll_stopped_high and fll_dead lock on code 31, the late
+starts lock on code 17 and the pause locks on code 12 (search bench on that
+RTL, run folder fllfix).
 
 The reset test (rtl/gp_fll_reset_tb.sv) holds RESETN low with REFCLK and CK
 unknown for 2 us, then steps both clocks through x on every edge for 5 us,
@@ -875,10 +955,12 @@ any point from 2 ns after RESETN falls, and prints their number.
 
 The planted fault (tests/faults/reversed_nearest_code.patch) turns the
 final comparison round, so the search keeps the code whose count is farther
-from 512. The search bench catches it on four of the five case tables and
-on the typical corner's table (fll_code_31 ends on code 31 with no final
-comparison), five failed checks in all (``python3 -m gotphase.fll`` on a
-patched copy).
+from 512. On a patched copy ``python3 -m gotphase.fll`` prints 10 failures:
+three corner tables (ff_n40C_1v98, ss_n40C_1v62 and tt_027C_1v80), the three
+stimuli on the typical table and fll_code_0, fll_middle, fll_dip and
+fll_stopped. At ss_125C_1v62 both codes of the pair are accepted,
+fll_code_31 ends with no final comparison, fll_stopped_high keeps the only
+running code of its pair and fll_dead never locks.
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -904,20 +986,58 @@ Icarus 12
    a ``string`` argument to ``$fgets``. The table reader uses a while loop and
    a reg buffer, and both benches give the same results on Icarus 12 and 13.
 
+Stopped ring read as a slow one
+   A window whose gate never came back first counted as 0 edges, so a ring
+   stopped at codes 24 to 31 drove the search to code 31, where LOCKED rose
+   with no clock. With every code stopped the bench passed, because every
+   code was equally far from 512. Stopped windows now read as above or below
+   512 by the rule above, a stopped code is never kept, and the bench never
+   accepts a code at 0 Hz.
+
+Late start
+   A CK that started 8 us or more after the reset release shortened the
+   first count, and the search locked on code 16 or 17 instead of 15 on the
+   typical table (1.8 to 3.2% high). The window is now repeated until the
+   gate comes back by the third edge.
+
+Pause across two windows
+   With CK held low from 200 to 320 us, the CK side kept its synchronised
+   gate high, its counter was never cleared and the next count added to the
+   old one. The search locked on code 12 (3.75% low). A window now opens
+   only on a low returned flag.
+
 Limits
 ~~~~~~
 
 The search assumes that the frequency rises with the code. Where one DAC
-step runs backwards near the target, it can end one code from the best code,
-at an error of at most half a step plus half the backward step. The table
-tests/cases/fll_dip_miss.txt has the DAC of fll_dip with counts of 506 at
-code 16, 512 at code 15 and 518 at code 17. The search never measures code
-15 there and ends on code 16, 1.2% from 4 MHz, where code 15 is exact. The
-fll bench does not run this table. It is kept as a listed miss, and
-tests/test_fll.py checks that the search bench reports it as one failure
-on code 16. A corner table with such a step near its target would fail
-logic_bench, because the bench compares with the best code of the whole
-table.
+step runs backwards near the target, it can end one or two codes from the
+best code, within half a step plus half the backward step. Two tables in
+tests/cases are kept as listed misses, which the fll bench does not run.
+tests/test_fll.py checks that the search bench reports each as one failure
+on the code given.
+
+================== =============================================== =========
+Table              Counts                                          Search
+                                                                   ends on
+================== =============================================== =========
+fll_dip_miss       506 at 16, 512 at 15 and 518 at 17, best 15     16, 1.2%
+                                                                   high
+fll_dip_two_codes  507 at 14, 518 at 15 and 513 at 16, best 16     14, 0.90%
+                                                                   low
+================== =============================================== =========
+
+The search never measures the best code of either table. A corner table
+with such a step near its target would fail logic_bench, because the bench
+compares with the best code of the whole table.
+
+A pause of CK that starts and ends inside one window is not seen, because
+the returned gate stays high throughout and falls normally after the window
+closes. The count is then short. With CK held low from 100 to 120 us after
+the release on the typical table, code 16 counts 440 instead of 521 and the
+search locks on code 17. tests/test_fll.py keeps this run as a listed miss
+with one failure on code 17. A CK that starts more than about 110 us late,
+or stays stopped with the gate held for more than about 250 us, uses up the
+attempts of a code, which is then read as stopped and may be locked past.
 
 Place and route of the frequency-lock search
 --------------------------------------------

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,9 @@ WINDOW_S = 128e-6
 
 TABLES = ROOT / "rtl" / "tables"
 CASES = [ROOT / "tests" / "cases" / name
-         for name in ("fll_code_0.txt", "fll_code_31.txt", "fll_middle.txt", "fll_dip.txt", "fll_stopped.txt")]
+         for name in ("fll_code_0.txt", "fll_code_31.txt", "fll_middle.txt", "fll_dip.txt", "fll_stopped.txt",
+                      "fll_stopped_high.txt", "fll_dead.txt")]
+TYPICAL = ROOT / "rtl" / "tables" / "tt_027C_1v80.txt"
 SEARCH_BENCH = ["rtl/gp_fll_tb.sv", "rtl/gp_osc_model.sv", "rtl/gp_fll.sv"]
 RESET_BENCH = ["rtl/gp_fll_reset_tb.sv", "rtl/gp_fll.sv"]
 
@@ -26,6 +29,21 @@ RESET_RESULT = re.compile(r"^gp_fll_reset_tb result: unknown_outputs = (\d+)$", 
 
 class BenchError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One run of the search bench: a table and the CK stimulus given to it."""
+    name: str
+    table: Path
+    plusargs: tuple = ()
+
+
+STIMULI = [
+    Run("tt_027C_1v80_late_12us", TYPICAL, ("+ck_late_us=12",)),
+    Run("tt_027C_1v80_late_50us", TYPICAL, ("+ck_late_us=50",)),
+    Run("tt_027C_1v80_pause_200us", TYPICAL, ("+ck_pause_us=200", "+ck_pause_length_us=120")),
+]
 
 
 def read_table(path):
@@ -67,16 +85,28 @@ def accepted_codes(frequencies):
 
     A window that opens at an arbitrary phase of CK holds the rounded-down
     count or one more, so a code passes when its nearer count is no farther
-    from 512 than the farther count of the best code.
+    from 512 than the farther count of the best code. A code at 0 Hz is a
+    stopped ring and never passes, so a table with no running code has none.
     """
-    nearer, farther = [], []
-    for frequency in frequencies:
+    nearer, farther = {}, {}
+    for code, frequency in enumerate(frequencies):
+        if frequency <= 0:
+            continue
         count = math.floor(frequency * WINDOW_S)
         distances = (abs(count - TARGET), abs(count + 1 - TARGET))
-        nearer.append(min(distances))
-        farther.append(max(distances))
-    limit = min(farther)
-    return [code for code, distance in enumerate(nearer) if distance <= limit]
+        nearer[code] = min(distances)
+        farther[code] = max(distances)
+    if not nearer:
+        return []
+    limit = min(farther.values())
+    return [code for code, distance in nearer.items() if distance <= limit]
+
+
+def judged(accepted, code, lock_us):
+    """Whether the end of a search agrees with the accepted codes of its table."""
+    if not accepted:
+        return lock_us < 0
+    return lock_us >= 0 and code in accepted
 
 
 def search_result(log):
@@ -111,9 +141,10 @@ def compile_bench(sources, image, folder):
     run(["iverilog", "-g2012", "-Wall", "-o", image] + sources, folder, f"compile_{image.stem}.log")
 
 
-def run_search(image, table, folder):
+def run_search(image, table, folder, plusargs=(), name=None):
     """Failures, final code and lock time of the search on one table."""
-    return search_result(run(["vvp", "-n", image, f"+table={table}"], folder, f"search_{table.stem}.log"))
+    command = ["vvp", "-n", image, f"+table={table}", *plusargs]
+    return search_result(run(command, folder, f"search_{name or table.stem}.log"))
 
 
 def shown(path):
@@ -141,7 +172,8 @@ def main(argv=None):
         corners = sorted(TABLES.glob("*.txt"))
         if not corners:
             raise BenchError(f"{shown(TABLES)} holds no table")
-        tables = {path: read_table(path) for path in corners + CASES}
+        runs = [Run(path.stem, path) for path in corners + CASES] + STIMULI
+        tables = {run.table: read_table(run.table) for run in runs}
 
         # Compile both benches
         print("compiling the search bench and the reset test", file=sys.stderr)
@@ -150,17 +182,19 @@ def main(argv=None):
         compile_bench(SEARCH_BENCH, search_image, folder)
         compile_bench(RESET_BENCH, reset_image, folder)
 
-        # Run the search on every table
+        # Run the search on every table and stimulus
         failures = 0
-        for path, frequencies in tables.items():
-            name = shown(path)
-            bench_failures, code, lock_us = run_search(search_image, path, folder)
-            accepted = accepted_codes(frequencies)
-            print(f"{name}: code {code}, accepted {accepted}, lock {lock_us} us after release, "
-                  f"{bench_failures} failed checks", file=sys.stderr)
+        for case in runs:
+            name = " ".join([str(shown(case.table)), *case.plusargs])
+            bench_failures, code, lock_us = run_search(search_image, case.table, folder, case.plusargs, case.name)
+            accepted = accepted_codes(tables[case.table])
+            lock = f"lock {lock_us} us after release" if lock_us >= 0 else "no lock"
+            print(f"{name}: code {code}, accepted {accepted}, {lock}, {bench_failures} failed checks",
+                  file=sys.stderr)
             failures += bench_failures
-            if code not in accepted and bench_failures == 0:
-                print(f"{name}: the bench passed code {code}, which is not among the accepted codes", file=sys.stderr)
+            if not judged(accepted, code, lock_us) and bench_failures == 0:
+                print(f"{name}: the bench passed code {code} ({lock}), which disagrees with the accepted codes",
+                      file=sys.stderr)
                 failures += 1
 
         # Run the reset test

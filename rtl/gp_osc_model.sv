@@ -7,6 +7,7 @@ module gp_osc_model #(
     parameter real START_NS = 37.0
 ) (
     input  logic [4:0] TRIM,
+    input  logic       EN,
     output logic       CK
 );
 
@@ -53,14 +54,23 @@ module gp_osc_model #(
 
   // Toggle at the frequency of the applied code
   // CK stays still while the code is unknown or its frequency is 0, as a ring
-  // with no valid bias or a replica out of range would.
+  // with no valid bias or a replica out of range would. CK is held low while
+  // EN is low, and the ring starts again START_NS after EN rises.
   initial begin
     CK = 1'b0;
     wait (loaded);
     #(START_NS);
     forever begin
-      if ((^applied) === 1'bx || frequency[applied] == 0.0) @(applied);
-      else #(0.5e9 / frequency[applied]) CK = ~CK;
+      if (EN !== 1'b1) begin
+        CK = 1'b0;
+        wait (EN === 1'b1);
+        #(START_NS);
+      end else if ((^applied) === 1'bx || frequency[applied] == 0.0) begin
+        @(applied or EN);
+      end else begin
+        #(0.5e9 / frequency[applied]);
+        if (EN === 1'b1) CK = ~CK;
+      end
     end
   end
 

@@ -65,12 +65,42 @@ def test_codes_one_count_apart_are_both_accepted():
     assert fll.accepted_codes(ramp(508.5 / 128e-6, 515.5 / 508.5)) == [16, 17]
 
 
+def test_stopped_code_is_never_accepted():
+    # Counts 502 at code 16, 513 at code 17 and 524 at code 18
+    frequencies = ramp(502.5 / 128e-6, 1.022)
+    assert fll.accepted_codes(frequencies) == [17]
+    frequencies[17] = 0.0
+    assert fll.accepted_codes(frequencies) == [16]
+
+
+def test_table_with_no_running_code_accepts_none():
+    assert fll.accepted_codes([0.0] * 32) == []
+
+
+@pytest.mark.parametrize("accepted, code, lock_us, expected", [
+    ([15], 15, 682.8, True),
+    ([15], 16, 682.8, False),
+    ([15], 15, -1.0, False),
+    ([], 31, -1.0, True),
+    ([], 31, 747.8, False),
+])
+def test_search_end_is_judged_against_the_accepted_codes(accepted, code, lock_us, expected):
+    assert fll.judged(accepted, code, lock_us) is expected
+
+
 def test_case_tables_have_the_best_code_of_their_title():
     expected = {"fll_code_0.txt": [0], "fll_code_31.txt": [31], "fll_middle.txt": [19], "fll_dip.txt": [16],
-                "fll_stopped.txt": [9]}
+                "fll_stopped.txt": [9], "fll_stopped_high.txt": [23], "fll_dead.txt": []}
     assert sorted(path.name for path in fll.CASES) == sorted(expected)
     for path in fll.CASES:
         assert fll.accepted_codes(fll.read_table(path)) == expected[path.name]
+
+
+def test_stimuli_run_on_the_typical_table():
+    assert [run.plusargs for run in fll.STIMULI] == [
+        ("+ck_late_us=12",), ("+ck_late_us=50",), ("+ck_pause_us=200", "+ck_pause_length_us=120")]
+    assert {run.table.name for run in fll.STIMULI} == {"tt_027C_1v80.txt"}
+    assert len({run.name for run in fll.STIMULI}) == len(fll.STIMULI)
 
 
 def test_search_result_is_read_from_its_final_line():
@@ -117,13 +147,41 @@ def test_benches_pass_on_one_case_table(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == "failures = 0\nunknown_outputs = 0\n"
 
 
-def test_search_misses_the_best_code_across_a_backward_step(tmp_path):
-    # The search assumes a rising f(code), so it never measures code 15 here
+@pytest.fixture(scope="module")
+def search_image(tmp_path_factory):
     assert shutil.which("iverilog"), "iverilog is not installed"
+    folder = tmp_path_factory.mktemp("search")
+    image = folder / "gp_fll_tb.vvp"
+    fll.compile_bench(fll.SEARCH_BENCH, image, folder)
+    return image
+
+
+def test_search_misses_the_best_code_across_a_backward_step(search_image, tmp_path):
+    # The search assumes a rising f(code), so it never measures code 15 here
     table = fll.ROOT / "tests" / "cases" / "fll_dip_miss.txt"
     assert fll.accepted_codes(fll.read_table(table)) == [15]
-    image = tmp_path / "gp_fll_tb.vvp"
-    fll.compile_bench(fll.SEARCH_BENCH, image, tmp_path)
-    failures, code, lock_us = fll.run_search(image, table, tmp_path)
+    failures, code, lock_us = fll.run_search(search_image, table, tmp_path)
     assert (failures, code) == (1, 16)
     assert lock_us == pytest.approx(682.8, abs=2)
+
+
+def test_search_misses_by_two_codes_across_a_backward_step(search_image, tmp_path):
+    # Counts 507 at 14 and 518 at 15 end the search on 14, and code 16 is never compared
+    table = fll.ROOT / "tests" / "cases" / "fll_dip_two_codes.txt"
+    assert fll.accepted_codes(fll.read_table(table)) == [16]
+    failures, code, lock_us = fll.run_search(search_image, table, tmp_path)
+    assert (failures, code) == (1, 14)
+    assert lock_us == pytest.approx(682.8, abs=2)
+
+
+def test_search_misses_a_pause_inside_one_window(search_image, tmp_path):
+    # The gate never falls while CK is held, so the short count of code 16 is taken
+    plusargs = ("+ck_pause_us=100", "+ck_pause_length_us=20")
+    failures, code, lock_us = fll.run_search(search_image, fll.TYPICAL, tmp_path, plusargs, "pause_inside")
+    assert (failures, code) == (1, 17)
+    assert lock_us == pytest.approx(682.8, abs=2)
+
+
+def test_pause_without_its_length_stops_the_bench(search_image, tmp_path):
+    with pytest.raises(fll.BenchError, match="exited with 1"):
+        fll.run_search(search_image, fll.TYPICAL, tmp_path, ("+ck_pause_us=100",), "pause_alone")

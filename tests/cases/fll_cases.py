@@ -49,6 +49,24 @@ def main():
           "best code 9, and the search meets the stopped ring at code 8",
           [0.0 if code < 9 else 3.98e6 * 1.021 ** (code - 9) for code in range(32)])
 
+    # Put the target 0.1 step under code 16, two codes above the search result
+    at_16 = 513.15 / 128e-6
+    write("fll_dip_two_codes.txt",
+          "synthetic, a known miss kept out of the fll bench: the DAC of fll_dip with counts 507 at 14, "
+          "518 at 15 and 513 at 16; best code 16, where the search ends on 14",
+          [at_16 + step * (code - 16 - (1.5 if code >= 16 else 0) + 1.5) for code in range(32)])
+
+    # Stop the ring at every code
+    write("fll_dead.txt",
+          "synthetic: no ring at any code, so no code is a best code and LOCKED must stay low",
+          [0.0] * 32)
+
+    # Stop the ring at codes 24 to 31, as the top of the replica's range leaves it
+    write("fll_stopped_high.txt",
+          "synthetic: 2.1% a code with counts 500 at 22 and 510 at 23, and no ring at codes 24 to 31; "
+          "best code 23, and the search meets the stopped ring at 24 in its bit search and in its last step",
+          [0.0 if code > 23 else 510.6 / 128e-6 * 1.021 ** (code - 23) for code in range(32)])
+
 
 if __name__ == "__main__":
     main()
