@@ -319,8 +319,9 @@ replica loop cannot reach VREF at code 0, because VBL sits at the floor of
 the OTA's output, so the ring does not start at that code. Code 8 runs at
 3.37 MHz there (transient of gp_oscillator with its converters, extracted
 core, ss_n40C_1v62). The best code at that corner lies far above code 8,
-and the frequency-lock search counts a stopped ring as no edges and moves
-up. If you set the code yourself, keep it at 8 or above at slow, cold
+and the frequency-lock search reads a window with no edges at a code below
+every code that has run as below 512, so it moves up. If you set the code
+yourself, keep it at 8 or above at slow, cold
 corners. The model's table still gives a frequency at code 0 there, because
 the model does not see the loop's floor.
 
