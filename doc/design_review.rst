@@ -290,3 +290,71 @@ Found in the first cut's waveforms
        cut and 0 now; enable_low rows disabled_phases_low and
        disabled_phases_high; tests/test_phases.py with the case
        glitch_start.
+
+Review of the frequency-lock search and the model as built
+----------------------------------------------------------
+
+The search and the model were reviewed as built (Design as built, sections
+Frequency-lock search and Model) against the specification and the plan.
+Each case was run in Icarus around the oscillator model. No fault was shown
+in the model's arithmetic, its readers or the flow's constraints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - With PH0 stopped at every code, or at codes 24 to 31 only, a window
+       whose gate never came back read as 0 edges, below 512, so the search
+       climbed to code 31 and raised LOCKED there with no clock. The bench
+       passed the all-stopped case, because every code was equally far from
+       512.
+     - high
+     - A stopped window reads as above 512 when a lower code has counted
+       edges and as below 512 otherwise. A stopped code is never kept, and
+       a search that would end on one stops with LOCKED low. The bench never
+       accepts a code of 0 Hz and expects no LOCKED when no code runs.
+     - fll bench cases fll_dead (no LOCKED) and fll_stopped_high (code 23),
+       row logic_bench.
+   * - L2
+     - PH0 starting 8 us or more after RESETN is released shortened the
+       first count, and the search locked on code 16 or 17 instead of 15 at
+       typical (+1.8 to +3.2%).
+     - medium
+     - A window counts only when the gate is back from the CK domain by the
+       third REFCLK edge after it opens. Otherwise it is repeated at the
+       same code, up to 16 times, after which it is stopped.
+     - fll bench runs of the typical table with CK starting 12 us and 50 us
+       after release (code 15), row logic_bench.
+   * - L3
+     - PH0 held low from 200 to 320 us left the CK side's gate high across
+       two windows, so the counter was never cleared, and the search locked
+       on code 12 (-3.75%).
+     - medium
+     - A window opens only when the returned gate is low, at least four
+       periods after it fell, so the counter clears at every opening.
+     - fll bench run of the typical table with CK held low from 200 to
+       320 us (code 15), row logic_bench.
+   * - L4
+     - A backward DAC step ends the search two codes from the best code
+       (counts 507 at 14, 518 at 15 and 513 at 16 end on 14, -0.90%), where
+       the documents said one.
+     - low
+     - None in the logic, because the error stays within half a step plus
+       half the backward step. The documents now say one or two codes.
+     - tests/cases/fll_dip_two_codes.txt, a listed miss that the fll bench
+       does not run, pinned by tests/test_fll.py.
+   * - L5
+     - Found while repairing L3: a CK pause that starts and ends inside one
+       window is not seen. CK held low from 100 to 120 us gives code 16 a
+       count of 440 instead of 521, and the search locks on 17.
+     - low
+     - None. A ring that stops and restarts on its own within 128 us is not
+       a state that the macro reaches with EN high. The limit is written in
+       the Design notes.
+     - A listed miss pinned by tests/test_fll.py.
