@@ -1053,8 +1053,8 @@ reports. You run it from the project's root::
 Progress goes to stderr, and stdout carries exactly three lines::
 
    route_violations = 0
-   slack_slow_ns = 0.1546
-   slack_fast_ns = 0.1126
+   slack_slow_ns = 0.1578
+   slack_fast_ns = 0.1178
 
 The bench ``flow`` in the sign-off configuration runs the same command once,
 with no corners, because the flow times its own two Liberty views whatever
@@ -1138,31 +1138,24 @@ ends the script with exit status 1 and no figure.
 Results
 ~~~~~~~
 
-The figures come from ``signoff sim signoff/gotphase.toml flow`` (no
-corners) on gp_fll as committed with its search bench. ``bash flow/run.sh``
-in a clean clone, with an empty ``HOME`` and no other variables set, gave
-the same figures.
+The figures come from ``signoff sim signoff/gotphase.toml fll flow`` (no
+corners) on a clone of commit 887470a, with the search's repairs for stopped,
+late and paused clocks, in 4 min 7 s on 2 threads. The clean-clone CI run of
+commit 3b4ff22, before those repairs, gave 0 violations and 0.1462 and
+0.0982 ns, and the first cut of the search 0.1546 and 0.1126 ns in 4 min
+38 s.
 
 ==========================  ============  ============
 Figure                      slow          fast
 ==========================  ============  ============
-Setup slack                 99.28 ns      99.74 ns
-Hold slack                  0.1546 ns     0.1126 ns
-Row figure (worst)          0.1546 ns     0.1126 ns
+Setup slack                 99.30 ns      99.74 ns
+Hold slack                  0.1578 ns     0.1178 ns
+Row figure (worst)          0.1578 ns     0.1178 ns
 ==========================  ============  ============
 
-===========================  ======================================
-Result                       Value
-===========================  ======================================
-Route violations             0 (0 DRC, 0 antenna nets)
-Die                          128.5 um x 128.5 um
-Standard cells               729 (84 flip-flops, 30 timing repair
-                             buffers, 13 clock buffers), fillers
-                             and taps aside
-Utilisation                  36%
-Run time, 2 threads          4 min 38 s (signoff sim), 4 min 23 s
-                             and 5 min 49 s of CPU (clean clone)
-===========================  ======================================
+Route violations are 0 (0 DRC, 0 antenna nets). Synthesis gives 606 cells
+with 96 flip-flops, against 84 flip-flops before the repairs, on a die of
+138.8 um square (128.5 um before).
 
 The setup slack is large because CK is timed at 8 MHz, and its worst path is
 RESETN against ck. The slack figures are hold figures, set by the hold
@@ -1559,9 +1552,9 @@ tt_027C_1v80_rhigh_clow and fs_n40C_1v62 was run with it).
 Run time
 --------
 
-A whole CI run (``bash .ci/run`` on a clean clone with an empty HOME, 8
-cores, eight ngspice runs at a time) took 42 min 8 s of real time and 285 CPU
-minutes. The sign-off spec check took 2204 s and the planted fault 273 s. A
+With the first cut, a whole CI run (``bash .ci/run`` on a clean clone with an
+empty HOME, 8 cores, eight ngspice runs at a time) took 42 min 8 s of real
+time and 285 CPU minutes. The sign-off spec check took 2204 s and the planted fault 273 s. A
 phases run took about 6.6 min with every core busy, a trim run about 8 min and
 a drift run about 6.5 min. This is above the 30-minute aim and about four
 times the plan's estimate of 70 CPU minutes, mostly because the 34 phases
@@ -1627,25 +1620,39 @@ Step and tolerance of the macro benches
    is 1.58 us (ss_n40C_1v62), so four good cycles end by about 2.43 us. A
    longer start-up fails the measurement, which finds too few good cycles.
 
-Last full run
-   ``make test`` in a work tree (not a clean clone), 8 cores: the unit
-   tests, the layout, and ``signoff run signoff/gotphase.toml`` took
-   32 min 50 s and 229 CPU minutes, of which the spec check took 1798 s and
-   the planted converter fault 164 s. The three drawn-block configurations
-   took about 3.5 min (gp_latch_ring), 2.4 min (gp_replica_bias) and
-   gp_ring about 8 min with its planted fault, run side by side.
+   The drawn-cell benches were cut the same way. ring_quadrature at 1 ns
+   gave 0.0151 degree against 0.0165 at 0.5 ns and a ring frequency 0.008%
+   apart, in 77 s of CPU, and the planted unshielded-track fault still read
+   7.30 degree (``signoff sim signoff/gp_ring.toml ring_quadrature --corner
+   tt_027C_1v80``, reltol 1e-4). latch_spacing at 0.2 ns gave 0.0171 degree
+   against 0.0158 at 0.05 ns, in 31 s against 71 s.
+
+   The macro's rows are judged in the order of the specification's limits,
+   so the phases runs and their 30 samples, trim and drift start first, and
+   the model and the flow run after them.
+
+Earlier runs
+   ``make test`` in a work tree (not a clean clone), 8 cores, took 32 min
+   50 s and 229 CPU minutes at reltol 1e-4. A clean clone of 75d991a took
+   41 min 40 s of real time and 258 CPU minutes, with SIGNOFF OPEN on the
+   macro configuration (every failure on the pending list, the model and
+   the search not built yet). The phases bench (34 runs) was the largest
+   part.
 
 Last clean-clone run
-   ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores, took
-   41 min 40 s of real time and 258 CPU minutes, with SIGNOFF OPEN on the
-   macro configuration (every failure on the pending list) and SIGNOFF PASS
-   on gp_latch_ring, gp_replica_bias and gp_ring. The four configurations
-   now run side by side. The macro's spec check took 2274 s and its
-   planted converter fault 182 s. For most of the run the crossed-corner
-   runs shared the machine on up to three cores, so the figure is high, but
-   a whole run needs about 258 CPU minutes, which is above what 8 cores do
-   in 30 minutes. The 30-minute aim is not met. The phases bench (34 runs
-   of about 4.5 CPU minutes) is the largest part, and its stop time of
-   3.2 us could come down now that start-up ends by 1.6 us at every
-   corner; that was not tried.
+   ``bash .ci/run`` on a clean clone of commit 3b4ff22 with an empty HOME,
+   8 cores, took 20 min 22 s of real time and 140 CPU minutes (8417 s
+   user), with SIGNOFF PASS on all four configurations and nothing on the
+   pending list. The macro's spec check took 1061 s and its three planted
+   faults 117 s; gp_ring took 148 s for its row and 108 s for its fault,
+   gp_latch_ring 72 s and gp_replica_bias 113 s. The stretch row
+   spacing_sigma_stretch stays missed (0.658 degree against 0.4), and the
+   stretch jitter is met (49.4 to 68.7 ps, model).
 
+First edges at ss_n40C_1v62
+   In the phases waveforms of that run, PH4 falls 56 ns before PH0 rises in
+   the first cycle at ss_n40C_1v62 (1.121 and 1.177 us), where the later
+   pairs of complementary edges lie within 5 ns and at tt within 2.2 ns. The
+   first latch leaves its held state slowly at the slow, cold corner, so PH0
+   and PH4 are both low for 56 ns once. No row counts it, because both edges
+   belong to the rotation and neither bounds a short pulse.
