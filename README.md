@@ -73,7 +73,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 | `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/, and prints the open items |
 | `make blocks` | runs the block benches (stage gain, converter levels, replica loop) at every corner |
 | `make crossed` | runs the block benches, phases and trim at thirteen crossed corners of signoff/crossed/gotphase_crossed.toml into build/crossed, outside CI (about 75 minutes) |
-| `make cases` | writes the synthetic waveforms of the measurement tests again |
+| `make cases` | writes the synthetic waveforms of the measurement tests and the search's synthetic tables again |
 | `make layout` | draws gp_ring, gp_replica_bias and gp_latch_ring into build/gds from layout/core.py |
 | `make picture` | writes doc/gp_ring.png, the drawn ring |
 | `make tables` | runs the model at every corner and writes the frequency-lock search's f(code) tables into rtl/tables |
