@@ -252,7 +252,7 @@ Each count window takes 136 REFCLK periods with its settling and decision,
 and a stopped window 113. The search takes five windows, and six when it
 keeps bit 0 (the code above is then counted again) or ends on code 0. The
 table gives the time from the rising edge of RESETN to LOCKED in the search
-bench (``python3 -m gotphase.fll`` in run folder fllfix, Icarus, around the
+bench (``python3 -m gotphase.fll`` on commit 844befa, Icarus, around the
 oscillator model).
 
 .. list-table::

@@ -853,7 +853,7 @@ Timing
 Each step takes 136 REFCLK periods: 4 to settle, 128 counting, 3 for the
 count to come back and 1 to decide. A stopped window takes 113. The table
 gives the time from the rising edge of RESETN to LOCKED for every run of the
-search bench (``python3 -m gotphase.fll`` in run folder fllfix, Icarus 13).
+search bench (``python3 -m gotphase.fll`` on commit 844befa, Icarus 13).
 
 ========================================= ======== ========== ================
 Run                                       Windows  Repeated   RESETN to LOCKED
@@ -945,7 +945,7 @@ codes are equally far from 512, both pass. A code at 0 Hz is never accepted.
 Each new case fails on the search as it was before the repeated and stopped
 windows were added: fll_stopped_high and fll_dead lock on code 31, the late
 starts lock on code 17 and the pause locks on code 12 (search bench on that
-RTL, run folder fllfix).
+RTL, commit 844befa).
 
 The reset test (rtl/gp_fll_reset_tb.sv) holds RESETN low with REFCLK and CK
 unknown for 2 us, then steps both clocks through x on every edge for 5 us,
