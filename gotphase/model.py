@@ -2,11 +2,11 @@
 
 import argparse
 import math
-
-import numpy
 import re
 import sys
 from pathlib import Path
+
+import numpy
 
 from gotphase import oscillator
 
@@ -104,7 +104,7 @@ co3n o3n 0 5f
 {oscillator.CONVERTERS}
 .control
 set num_threads=1
-save v(vdd) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(ck0) v(ck90) v(ck180) v(vbl) v(vw) v(vbp) v(isw) v(rdy) i(vring) i(vcopy)
+save v(vdd) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(ck0) v(ck90) v(ck180) v(vbl) v(vw) v(isw) v(rdy) i(vring) i(vcopy)
 {points}
 .endc
 .end
@@ -149,12 +149,11 @@ meas tran vcross0 find v(o0p) when d0=0 rise=1 td={start}
 meas tran itail avg i(vring) from=$&t0a to=$&t0b
 meas tran vbl avg v(vbl) from=$&t0a to=$&t0b
 meas tran vw avg v(vw) from=$&t0a to=$&t0b
-meas tran vbp avg v(vbp) from=$&t0a to=$&t0b
 meas tran vref avg v(isw) from=$&t0a to=$&t0b
 meas tran icopy avg i(vcopy) from=$&t0a to=$&t0b
 meas tran vrdy avg v(rdy) from=$&t0a to=$&t0b
 let iring = itail/{STAGES}
-echo "ring {index} {current:.6e} $&t0a $&t0b $&t0f $&t1a $&t2a $&tck0 $&tck90 $&tck180 $&slope $&ckslope $&vcross $&vcross0 $&iring $&vbl $&vw $&vbp $&vref $&icopy $&slope0 $&vrdy"
+echo "ring {index} {current:.6e} $&t0a $&t0b $&t0f $&t1a $&t2a $&tck0 $&tck90 $&tck180 $&slope $&ckslope $&vcross $&vcross0 $&iring $&vbl $&vw $&vref $&icopy $&slope0 $&vrdy"
 destroy all
 """
 
@@ -275,7 +274,7 @@ def read_bias(path):
 
 
 RING_FIELDS = ("index", "current", "t0a", "t0b", "t0f", "t1a", "t2a", "tck0", "tck90", "tck180", "slope", "ckslope",
-               "vcross", "vcross0", "iring", "vbl", "vw", "vbp", "vref", "icopy", "slope0", "vrdy")
+               "vcross", "vcross0", "iring", "vbl", "vw", "vref", "icopy", "slope0", "vrdy")
 
 
 def read_ring(log, count):

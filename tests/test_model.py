@@ -12,7 +12,7 @@ def ring_point(index, current, itail, period, **values):
              "t0b": start + 4 * period, "t0f": start + period / 2, "t1a": start + period / 8, "t2a": start + period / 4,
              "tck0": start + 10e-9, "tck90": start + 10e-9 + period / 4, "tck180": start + 10e-9 + period / 2,
              "slope": 3e7, "slope0": 2.5e7, "ckslope": 3e8, "vcross": 0.38, "vcross0": 0.36, "vbl": 0.8,
-             "vw": 1.1, "vbp": 0.56, "vref": 0.76, "vrdy": 1.8}
+             "vw": 1.1, "vref": 0.76, "vrdy": 1.8}
     point.update(values)
     return point
 
