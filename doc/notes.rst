@@ -700,6 +700,16 @@ Tail current ahead of EN
    8, while the whole oscillator runs at code 8. The bias cell holds VBT at
    VDD while EN is low, so the bench current now rises with EN.
 
+Jitter from the wrong noise figures
+   The first noise run took the square root of ngspice's onoise_total, which
+   is already an rms voltage (a 1 kOhm and 1 pF RC gives 64 uV, the kT/C
+   figure). It also took the converter's output noise at CK at its trip
+   point (0.12 V rms), and then its input noise referred to a source common
+   to both inputs, so the jitter came out at 2.9 ns and then 22 ns (model
+   bench at tt, extracted core). The stage noise is now divided by
+   the slope as it stands, and the converter is driven and referred at its
+   differential input over a band of 1/(2 d), with d its delay.
+
 Two-point delay law, attempt 1
    td = t0 + Q / ITAIL through ring runs at codes 8 and 31 (``signoff sim
    signoff/gotphase.toml model``, four corners, extracted core, 2 ns step)

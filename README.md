@@ -59,7 +59,7 @@ Each drawn cell also passes its own configuration (kind analog, zero DRC errors 
 | signoff/gp_latch_ring.toml | spacing error from ideal quadrature clocks | at most 1.0 deg | 0.027 deg at worst |
 | signoff/gp_replica_bias.toml | RDY after enable | at most 2.0 us | 0.53 to 0.81 us |
 
-Four planted faults are caught in that run: the shields of O3P and O3N left out (the ring's quadrature row, every corner), the CK90 converter's inputs swapped (the macro leaves its rotation at typical), RSW entered 232 um long instead of 322 um (the model's typical trim code falls to 1) and the search's last step keeping the farther code (its bench fails). The design review's findings and the project's own rows are in doc/design_review.rst, the design as built in doc/design.rst, and the open items with their reasons in signoff/pending, which is empty.
+Four planted faults are caught in that run: the shields of O3P and O3N left out (the ring's quadrature row, every corner), the CK90 converter's inputs swapped (the macro leaves its rotation at typical), RSW entered 232 um long instead of 322 um (the model's typical trim code falls to 1) and the search's last step keeping the farther code (its bench fails). The design review's findings and the project's own rows are in doc/design_review.rst, the design as built in doc/design.rst, and the open items with their reasons in signoff/pending: the missed stretch spacing sigma and the crossed-corner case above, neither of which a locked row judges.
 
 ![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of 3b4ff22)](doc/phases.png)
 
