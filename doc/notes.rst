@@ -1659,6 +1659,18 @@ Last clean-clone run
    spacing_sigma_stretch stays missed (0.658 degree against 0.4), and the
    stretch jitter is met (49.4 to 68.7 ps, model).
 
+Final clean-clone run
+   ``bash .ci/run`` on a clean clone of commit c1d02ab, after the search's
+   repairs, with an empty HOME, 8 cores, took 26 min 0 s of real time and
+   175 CPU minutes (10527 s user), with SIGNOFF PASS on all four
+   configurations. The macro's spec check took 1306 s and its three
+   planted faults 196 s. Every analog figure equals that of the run of
+   3b4ff22, and the flow's slacks are 0.1578 and 0.1178 ns. The pending
+   list holds the missed stretch spacing sigma and the open crossed-corner
+   case, neither judged by a locked row. The same work took 20 min 22 s in
+   the run of 3b4ff22, so the run time moves by several minutes from run to
+   run on this machine.
+
 First edges at ss_n40C_1v62
    In the phases waveforms of that run, PH4 falls 56 ns before PH0 rises in
    the first cycle at ss_n40C_1v62 (1.121 and 1.177 us), where the later

@@ -27,7 +27,7 @@ The datasheet, doc/datasheet.rst, is the user guide: pins, operating conditions,
 
 ## Results
 
-The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. The "extracted core" column is from a clean-clone run of commit 3b4ff22 (`bash .ci/run` with an empty HOME, 8 cores, 20 min 22 s, SIGNOFF PASS on all four configurations) with the specification's four corners: tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. A range spans the corners. The "schematic" column is from `signoff sim signoff/gotphase.toml BENCH --corner NAME` on the same cells before the core was drawn, when each ring output carried 20 fF of planned track and a w=4 l=2 MOS capacitor and RSW was 275 um. On the drawn core that capacitor is left out, because each ring net carries about 101 fF of shielded track, RSW is 322 um to centre the trim, the ring pair wells sit on their own bias (VW) instead of VDD, and the CTAT share of ISW is about 52%. The macro benches run at ngspice's own reltol of 1e-3 with a 1 ns step, which moves the spacings by up to 0.2 degree against reltol 1e-4 (Design notes, Run time). The datasheet (doc/datasheet.rst) gives every row at every corner.
+The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. The "extracted core" column is from a clean-clone run of commit c1d02ab (`bash .ci/run` with an empty HOME, 8 cores, 26 min 0 s, SIGNOFF PASS on all four configurations; a run of 3b4ff22 took 20 min 22 s and gave the same analog figures) with the specification's four corners: tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. A range spans the corners. The "schematic" column is from `signoff sim signoff/gotphase.toml BENCH --corner NAME` on the same cells before the core was drawn, when each ring output carried 20 fF of planned track and a w=4 l=2 MOS capacitor and RSW was 275 um. On the drawn core that capacitor is left out, because each ring net carries about 101 fF of shielded track, RSW is 322 um to centre the trim, the ring pair wells sit on their own bias (VW) instead of VDD, and the CTAT share of ISW is about 52%. The macro benches run at ngspice's own reltol of 1e-3 with a 1 ns step, which moves the spacings by up to 0.2 degree against reltol 1e-4 (Design notes, Run time). The datasheet (doc/datasheet.rst) gives every row at every corner.
 
 | Row | Limit | Extracted core | Schematic | Status |
 |---|---|---|---|---|
@@ -47,9 +47,9 @@ The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py
 | Frequency-lock search, failed checks in its bench | 0 | 0 | | met |
 | Frequency-lock search, unknown outputs after reset | 0 | 0 | | met |
 | Frequency-lock search, violations after routing | 0 | 0 | | met |
-| Frequency-lock search, worst slack, slow and fast, 5% derate | at least 0 ns | 0.146 and 0.098 ns (hold) | | met |
+| Frequency-lock search, worst slack, slow and fast, 5% derate | at least 0 ns | 0.158 and 0.118 ns (hold) | | met |
 
-The best code lies within codes 3 to 28 at every corner (row trim_window), and the model's best code at typical is 15 (row model_code_typical). With the drawn core the untrimmed output frequency at code 16 is 4.08 MHz at typical. The trim code reaches 44/60 to 75/60 of the code-16 tail current, and the largest step between adjacent codes is 2.28%, or 2.48% on 30 fixed-seed mismatch samples (row trim_step_mismatch, schematic bias). With EN low the macro draws at most 0.07 uA (0.51 uA with fast transistors at 125 C and 1.98 V, row disabled_current_hot), the IREF pin sits at 14 mV or less, PH0 to PH3 sit at VSS and PH4 to PH7 at VDD, and no PH edge comes before the first valid cycle (row no_stray_edges, 0 at every corner). The rows of the frequency-lock search above are from the run of commit 3b4ff22. The search's repairs after its review came later, and on them `signoff sim signoff/gotphase.toml fll flow` gave the figures in the Design notes (section Frequency-lock search). Thirteen crossed corners (slow and cold at the high supply, fast and hot, passives against transistors, sf and fs) are run outside CI by `make crossed`; the Design notes record them, with one case still open there (the replica loop at its floor with fast transistors and high resistors at -40 C).
+The best code lies within codes 3 to 28 at every corner (row trim_window), and the model's best code at typical is 15 (row model_code_typical). With the drawn core the untrimmed output frequency at code 16 is 4.08 MHz at typical. The trim code reaches 44/60 to 75/60 of the code-16 tail current, and the largest step between adjacent codes is 2.28%, or 2.48% on 30 fixed-seed mismatch samples (row trim_step_mismatch, schematic bias). With EN low the macro draws at most 0.07 uA (0.51 uA with fast transistors at 125 C and 1.98 V, row disabled_current_hot), the IREF pin sits at 14 mV or less, PH0 to PH3 sit at VSS and PH4 to PH7 at VDD, and no PH edge comes before the first valid cycle (row no_stray_edges, 0 at every corner). Thirteen crossed corners (slow and cold at the high supply, fast and hot, passives against transistors, sf and fs) are run outside CI by `make crossed`; the Design notes record them, with one case still open there (the replica loop at its floor with fast transistors and high resistors at -40 C).
 
 Each drawn cell also passes its own configuration (kind analog, zero DRC errors in KLayout and Magic, LVS match with netgen) with one row on the extracted block, in the same run:
 
@@ -61,7 +61,7 @@ Each drawn cell also passes its own configuration (kind analog, zero DRC errors 
 
 Four planted faults are caught in that run: the shields of O3P and O3N left out (the ring's quadrature row, every corner), the CK90 converter's inputs swapped (the macro leaves its rotation at typical), RSW entered 232 um long instead of 322 um (the model's typical trim code falls to 1) and the search's last step keeping the farther code (its bench fails). The design review's findings and the project's own rows are in doc/design_review.rst, the design as built in doc/design.rst, and the open items with their reasons in signoff/pending: the missed stretch spacing sigma and the crossed-corner case above, neither of which a locked row judges.
 
-![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of 3b4ff22)](doc/phases.png)
+![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of c1d02ab)](doc/phases.png)
 
 ## Using it
 
