@@ -6,12 +6,25 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet
+# Python environment from requirements.txt, first on the path of every recipe and bench
+VENV := build/venv
+SYSTEM_PYTHON := $(shell command -v python3)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet venv mismatch studies
 
 test: unit signoff
 
+# Make the Python environment once, and again when requirements.txt changes
+venv: $(VENV)/installed
+$(VENV)/installed: requirements.txt
+	@echo "installing the Python packages of requirements.txt into $(VENV)"
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
 # Run the unit tests; no collected test is a failure
-unit:
+unit: venv
 	@echo "running the unit tests"
 	@python3 -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
@@ -19,7 +32,7 @@ unit:
 # Run sign-off on every configuration, on the drawn core as built from its script
 # The configurations run side by side, so the small ones fill the cores that the
 # macro's long runs leave idle; each log is printed whole when its run ends.
-signoff: layout
+signoff: layout venv
 	@mkdir -p build/logs; jobs=""; \
 	for config in $(CONFIGS); do \
 	name=$$(basename $$config .toml); echo "signoff run $$config (log in build/logs/$$name.log)"; \
@@ -39,12 +52,12 @@ picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py gp_ring --out doc/gp_ring.png
 
 # Run the macro at typical and plot its phases
-sim:
+sim: layout venv
 	signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80 --samples 0 --out $(SIM_DIR)
 	python3 -m gotphase.plot $(SIM_DIR)/spec/phases/tt_027C_1v80/phases.txt doc/phases.png
 
 # Run the block benches at every corner
-blocks:
+blocks: venv
 	@for bench in ring_gain d2s_levels latch_ring loop bias enable_low; do \
 	signoff sim signoff/gotphase.toml $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --out build/blocks/$$bench || exit 1; done
 
@@ -55,7 +68,7 @@ CROSSED_CORNERS := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low ss
 	sf_n40C_1v62 fs_n40C_1v62 sf_125C_1v62 fs_125C_1v62
 CROSSED_JOBS ?= 3
 CROSSED_TRIM := fs_125C_1v62 ff_125C_1v62_rc_high fs_n40C_1v62 tt_027C_1v80_rlow_chigh
-crossed: layout
+crossed: layout venv
 	@status=0; \
 	echo "crossed: block benches"; \
 	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring loop bias enable_low --samples 0 -j $(CROSSED_JOBS) \
@@ -68,13 +81,29 @@ crossed: layout
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_TRIM))) --out build/crossed/trim || status=1; \
 	exit $$status
 
+# Run the phases bench on 30 fixed seeds at the corners that CI does not sample, outside CI
+MISMATCH_CORNERS ?= ss_n40C_1v62 ss_125C_1v62 ff_n40C_1v98
+MISMATCH_JOBS ?= 4
+mismatch: layout venv
+	@status=0; for corner in $(MISMATCH_CORNERS); do \
+	echo "mismatch: phases on 30 samples at $$corner"; \
+	signoff sim signoff/gotphase.toml phases --corner $$corner --samples 30 -j $(MISMATCH_JOBS) \
+	--out build/mismatch/$$corner > build/mismatch-$$corner.log 2>&1 || status=1; \
+	tail -n 3 build/mismatch-$$corner.log; done; \
+	python3 -m gotphase.mismatch build/mismatch $(MISMATCH_CORNERS) || status=1; exit $$status
+
+# Run the studies that judge no row at typical
+STUDY := signoff/study/gotphase_study.toml
+studies: layout venv
+	signoff sim $(STUDY) d2s_offset d2s_spacing ck_spacing wellstudy --corner tt_027C_1v80 --samples 0 -j 4 --out build/studies
+
 # Run the model at every corner and write the search bench's f(code) tables
-tables: layout
+tables: layout venv
 	signoff sim signoff/gotphase.toml model --samples 0 -j 4 --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tables
 	python3 -m gotphase.model --tables build/tables/spec/model rtl/tables
 
 # Compare ring loads over temperature and process, about 15 minutes
-loadstudy:
+loadstudy: venv
 	python3 -m gotphase.loadstudy --out build/loadstudy --jobs 3
 
 # Draw the datasheet's plots from a sign-off run folder
@@ -84,7 +113,7 @@ RUN ?=
 TABLES ?=
 RUNNAME ?=
 TABLESNAME ?=
-plots:
+plots: venv
 	@test -n "$(RUN)" || { echo "plots: give the run folder, for example RUN=build/signoff/gotphase/spec"; exit 1; }
 	python3 -m gotphase.plot phases $(RUN)/phases/tt_027C_1v80/phases.txt doc/phases.png
 	python3 -m gotphase.plot trim $(RUN) doc/frequency_code.png $(if $(TABLES),--tables $(TABLES))
@@ -92,13 +121,13 @@ plots:
 	python3 -m gotphase.plot sigma $(RUN) doc/spacing_mismatch.png
 
 # Write the results of a sign-off run into the datasheet, with its plots
-datasheet:
+datasheet: venv
 	@test -n "$(RUNNAME)" || { echo "datasheet: name the run, for example RUNNAME=\"clean-clone run of commit abc1234, bash .ci/run, 8 cores\""; exit 1; }
 	@$(MAKE) --no-print-directory plots
 	python3 -m gotphase.datasheet $(RUN) --name "$(RUNNAME)" --out doc/results.rst $(if $(TABLES),--tables $(TABLES) --tables-name "$(TABLESNAME)")
 
 # Write the synthetic waveforms and f(code) tables of the tests
-cases:
+cases: venv
 	cd tests/cases && python3 make_cases.py && python3 fll_cases.py
 
 clean:

@@ -141,6 +141,341 @@ f(code) table of each corner (rtl/tables, written by ``make tables``), seven
 synthetic tables in tests/cases and three runs of the typical table with CK
 started late or held low.
 
+State machine
+~~~~~~~~~~~~~
+
+The search runs in the REFCLK domain. The edge counter is the only logic in
+the CK domain.
+
+======== ==================== ===============================================
+State    REFCLK periods       Action
+======== ==================== ===============================================
+SETTLE   4, up to 16          holds the new code while the bias settles, then
+                              opens the window once the returned gate is low
+WINDOW   128                  holds the count gate high, and gives the window
+                              up if the gate is not back by the third edge
+DRAIN    3 at 4 MHz, 16 at    waits for the counter to stop, then takes its
+         most                 value
+DECIDE   1                    keeps or clears the bit, sets the next code or
+                              the final code
+DONE     until reset          holds TRIM, with LOCKED high
+FAULT    until reset          holds TRIM, with LOCKED low
+======== ==================== ===============================================
+
+When bit 0 is kept, the result was just measured and the code above it is
+measured next, unless the result is 31. When bit 0 is cleared, the code
+above the result was just measured, and the result itself was measured when
+its lowest set bit was kept. Only a result of 0, with every bit cleared, has
+no count, so code 0 is then measured. The search therefore takes five
+windows, or six when the pair needs one more count. On equal distances from
+512 the lower code is kept.
+
+The counter is 11 bits wide and stops at 2047, so a CK of up to 16 MHz is
+counted without wrapping.
+
+Repeated and stopped windows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A window is repeated at the same code when the returned gate hangs in any of
+three ways:
+
+* it is still high 16 periods after SETTLE begins, so the CK side has not
+  seen the last gate fall (CK held while the gate was high);
+* it is not high at the third REFCLK edge after the window opens, so CK did
+  not run at the start of the window (a late start);
+* it is not low 16 periods after the window closes, so CK stopped during the
+  window.
+
+Each code has 16 attempts, counted by the attempt register. After the
+sixteenth the window is stopped. A window given up when it opens costs 7
+periods, so the attempts cover a ring that starts up to about 110 us after
+the reset release, and a gate held high by a stopped CK for up to about
+250 us.
+
+The third edge is the earliest that every running ring meets. The gate is
+set on a REFCLK edge, two CK edges take it through the CK flops (under 1 us
+above 2 MHz) and two REFCLK edges bring it back. A CK that starts after the
+window opens but still meets the third edge loses at most about 0.6 us of
+count (under 3 edges at 4 MHz, 0.5%). One edge later would allow about
+1.6 us (1.3%), which would take most of the 1.5% frequency row. A CK below
+2 MHz can miss the third edge and is then read as stopped. The lowest
+frequency in the corner tables is 2.89 MHz (code 0, ss_125C_1v62).
+
+A stopped window reads as above 512 when a lower code has counted edges,
+because the ring then stops at the top of the replica's range, and as below
+512 otherwise, because the ring does not start at low codes, as at code 0 at
+ss_n40C_1v62 (Model). A window that comes back with a count of 0 is treated
+as stopped. A stopped code is never kept in the pair step. If the search
+would still end on one, it goes to FAULT, with LOCKED low and TRIM held,
+until the next reset. A ring that runs at no code therefore ends in FAULT at
+code 31 after five stopped windows, 566.8 us after the reset release.
+
+Clock domain crossings
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each single-bit signal crosses through two flip-flops, and the count
+crosses as a held value.
+
+=================== ============ ===========================================
+Signal              Direction    Use
+=================== ============ ===========================================
+RESETN release      into each    asserted asynchronously, released on the
+                    domain       second edge of that domain's clock
+count gate          REFCLK to CK the counter clears on the edge at which the
+                                 synchronised gate rises, and counts every
+                                 later edge while it is high
+gate, returned      CK to REFCLK a window opens only while this flag is low,
+                                 must see it high by the third edge and
+                                 reads the count only after it falls again
+count, 11 bits      CK to REFCLK read directly, because it has been still for
+                                 at least two REFCLK periods when the
+                                 returned flag falls, and changes again only
+                                 after the next gate
+=================== ============ ===========================================
+
+The counter clears only when the synchronised gate rises. If CK stops while
+the gate is high, both CK flops hold it high, and a later window would add
+its edges to the old count. Opening only on a low returned flag, at least
+four periods after the gate fell, rules this out, because a CK side that
+still holds the gate keeps the flag high.
+
+Timing
+~~~~~~
+
+Each step takes 136 REFCLK periods: 4 to settle, 128 counting, 3 for the
+count to come back and 1 to decide. A stopped window takes 113. The table
+gives the time from the rising edge of RESETN to LOCKED for every run of the
+search bench (``python3 -m gotphase.fll`` on commit 844befa, Icarus 13).
+
+========================================= ======== ========== ================
+Run                                       Windows  Repeated   RESETN to LOCKED
+========================================= ======== ========== ================
+tt_027C_1v80, ss_125C_1v62, fll_code_31,  5        0          682.8 us
+fll_middle and fll_dip
+ff_n40C_1v98, ss_n40C_1v62 and fll_code_0 6        0          818.8 us
+fll_stopped                               6, one   15         795.8 us
+                                          stopped
+fll_stopped_high                          6, two   30         772.8 us
+                                          stopped
+fll_dead                                  5, all   75         no LOCKED, FAULT
+                                          stopped             at 566.8 us
+tt_027C_1v80, CK 12 us late               5        1          689.8 us
+tt_027C_1v80, CK 50 us late               5        7          731.8 us
+tt_027C_1v80, CK low from 200 to 320 us   5        3          863.8 us
+========================================= ======== ========== ================
+
+The search therefore ends within about 870 us of the reset release in every
+run. The gotphase architecture (section Logic) gives 6 x 132 us, and the
+settle wait and the return of the count flag add 4 periods to each step.
+
+Verification
+~~~~~~~~~~~~
+
+You run both Icarus benches with ``python3 -m gotphase.fll FOLDER`` (sign-off
+runs it as bench ``fll``). It checks every table first, compiles the benches
+with ``iverilog -g2012`` and prints ``failures`` and ``unknown_outputs``. It
+exits with an error, and prints no figure, when Icarus is missing, a bench
+does not compile or stops, a table is missing or garbled, rtl/tables holds no
+table or a bench's result line is missing.
+
+The search bench (rtl/gp_fll_tb.sv) drives gp_fll with a 1 MHz REFCLK and an
+oscillator model (rtl/gp_osc_model.sv). The model reads the f(code) table
+given by ``+table=`` and follows TRIM 1.5 us after it changes, well inside
+the 4 us settle wait. A frequency of 0 is a stopped ring. The model holds CK
+low while its EN input is low and starts again 37 ns after EN rises. The
+bench drives EN from three plusargs, each in us after the reset release:
+
+======================== ==================================================
+Plusarg                  Effect
+======================== ==================================================
+``+ck_late_us=``         CK starts this long after the release
+``+ck_pause_us=``        CK is held low from this time
+``+ck_pause_length_us=`` for this long, and must be given with the pause
+======================== ==================================================
+
+The bench runs once for every corner table in rtl/tables, for the seven
+synthetic tables below and for three stimuli on the typical table. It fails
+when LOCKED is not high within 1000 REFCLK periods of the reset release,
+when the final code is not a best code of the table, when TRIM or LOCKED
+moves in the 300 periods after the end of the search, and when an output is
+unknown. On a table where no code runs, it fails instead if LOCKED rises.
+
+===================== =====================================================
+Case                  What it checks
+===================== =====================================================
+fll_code_0            every count above 512, best code 0 (code 0 measured
+                      last)
+fll_code_31           every count below 512, best code 31 (no code above)
+fll_middle            monotonic, counts 503 at code 18 and 514 at code 19,
+                      so the last step must move up to 19
+fll_dip               top DAC bit 1.5 steps short, so code 15 runs above
+                      code 16, best code 16
+fll_stopped           no ring below code 9, best code 9, and the search
+                      meets the stopped ring at code 8, which must read as
+                      below 512
+fll_stopped_high      no ring at codes 24 to 31, best code 23, and code 24
+                      must read as above 512 in the bit search and must not
+                      be kept in the pair step
+fll_dead              no ring at any code, so LOCKED must stay low and TRIM
+                      must hold
+tt, CK 12 us late     the first window is repeated once, and the late
+                      start must not shorten the count of code 16
+tt, CK 50 us late     the first window is repeated seven times
+tt, CK low from 200   CK stops inside the window of code 8 and is still
+to 320 us             held when the next window is due, so the counter must
+                      be cleared before code 8 is counted again
+===================== =====================================================
+
+The best code is taken from the rounded-down count of frequency x 128 us.
+The hardware count is not always that value, because the window opens at an
+arbitrary phase of CK and holds either the rounded-down count or one more.
+In the runs above it read one more at code 16 of fll_middle (483 against
+482) and at code 8 of fll_code_0 (619 against 618). The bench therefore accepts a code when its nearer possible count is no
+farther from 512 than the farther possible count of the best code. Where two
+codes are equally far from 512, both pass. A code at 0 Hz is never accepted.
+
+Each new case fails on the search as it was before the repeated and stopped
+windows were added: fll_stopped_high and fll_dead lock on code 31, the late
+starts lock on code 17 and the pause locks on code 12 (search bench on that
+RTL, commit 844befa).
+
+The reset test (rtl/gp_fll_reset_tb.sv) holds RESETN low with REFCLK and CK
+unknown for 2 us, then steps both clocks through x on every edge for 5 us,
+then runs clean clocks (1 MHz and 4.1 MHz) before releasing RESETN and
+running the search to lock. It records every output bit that is x or z at
+any point from 2 ns after RESETN falls, and prints their number.
+
+The planted fault (tests/faults/reversed_nearest_code.patch) turns the
+final comparison round, so the search keeps the code whose count is farther
+from 512. On a patched copy ``python3 -m gotphase.fll`` prints 10 failures:
+three corner tables (ff_n40C_1v98, ss_n40C_1v62 and tt_027C_1v80), the three
+stimuli on the typical table and fll_code_0, fll_middle, fll_dip and
+fll_stopped. At ss_125C_1v62 both codes of the pair are accepted,
+fll_code_31 ends with no final comparison, fll_stopped_high keeps the only
+running code of its pair and fll_dead never locks.
+
+Place and route of the frequency-lock search
+--------------------------------------------
+
+gp_fll is placed and routed by the kit's stock OpenROAD flow on sky130hd.
+The script ``flow/run.sh`` takes ``rtl/gp_fll.sv`` through synthesis,
+floorplan, placement, clock tree, routing and the final report in
+``build/flow``, and then reads three figures from the flow's own final
+reports. You run it from the project's root::
+
+   bash flow/run.sh
+
+Progress goes to stderr, and stdout carries exactly three lines::
+
+   route_violations = 0
+   slack_slow_ns = 0.1578
+   slack_fast_ns = 0.1178
+
+The bench ``flow`` in the sign-off configuration runs the same command once,
+with no corners, because the flow times its own two Liberty views whatever
+the analog corner. The rows logic_routed, logic_slack_slow and
+logic_slack_fast read its figures. To run the flow on another copy of the
+RTL, name the file in ``GP_FLL_RTL``.
+
+Settings
+~~~~~~~~
+
+==========================  ==============================================
+Setting                     Value
+==========================  ==============================================
+Platform                    sky130hd
+HDL front end               slang (``SYNTH_HDL_FRONTEND``)
+Slow view (``slow``)        sky130_fd_sc_hd__ss_n40C_1v60
+Fast view (``fast``)        sky130_fd_sc_hd__ff_n40C_1v95
+Hold repair margin          0.1 ns (``HOLD_SLACK_MARGIN``)
+Core utilisation            30%
+Placement density           0.60
+Threads                     2 (``NUM_CORES``)
+ABC delay target            125000 ps (``ABC_CLOCK_PERIOD_IN_PS``)
+==========================  ==============================================
+
+Both views come from the PDK's own Liberty folder and are the nearest to the
+macro's supply range of 1.62 to 1.98 V. The cold slow view is used because
+it is the slower one for data at 1.60 V. A standalone OpenROAD session on the
+routed gp_fll of the run below, reading four views, gave a longest
+register-to-register arrival of 12.07 ns on refclk and 6.17 ns on ck with
+ss_n40C_1v60, against 10.51 ns and 5.79 ns with ss_100C_1v60. Every view met
+setup and hold in that session (worst hold 0.1116 ns, at ff_n40C_1v95).
+
+The ABC delay target is set by hand, because the flow otherwise takes the
+first ``-period`` of the SDC, which is REFCLK's 1000 ns, as 1000 ps.
+
+Clocks and constraints
+~~~~~~~~~~~~~~~~~~~~~~
+
+=======  ======  =======  ===============================================
+Clock    Port    Period   Ports timed against it
+=======  ======  =======  ===============================================
+refclk   REFCLK  1000 ns  RESETN in (200 ns max), TRIM and LOCKED out
+                          (200 ns max), all with 0 ns min
+ck       CK      125 ns   RESETN in (25 ns max, 0 ns min)
+=======  ======  =======  ===============================================
+
+CK is PH0, which runs at 4 MHz only at the best code. The search tries every
+bit on its way down, so PH0 meets codes up to 31, where the tail current is
+75/60 of that at code 16. At ff_n40C_1v98 the best code is 10, so code 16
+runs at about 4.4 MHz and code 31 at about 5.6 MHz, an estimate that takes
+the frequency as proportional to the tail current. CK is therefore timed at
+8 MHz, which also covers an uneven PH0 duty cycle.
+
+The two clocks are asynchronous (``set_clock_groups -asynchronous``),
+because the domains meet only through the two-flop synchronisers and the
+count handshake of gp_fll. RESETN clears both domains, so its input delay is
+given against each clock. Inputs are driven by sky130_fd_sc_hd__buf_2 and
+outputs carry 20 fF.
+
+The SDC applies a 5% derate to cell and net delays
+(``set_timing_derate -early 0.95`` and ``-late 1.05``). The flow carries it
+into the SDC of every stage, so the timing repairs and the final report both
+see it. The script fails if the SDC of the final report does not hold both
+factors.
+
+Figures
+~~~~~~~
+
+route_violations is the detailed router's count of DRC violations, checked
+against the violations listed in its report, plus the nets with antenna
+violations after routing. slack_slow_ns and slack_fast_ns are each the worst
+of setup and hold slack at that view. They are written by
+``flow/corner_slack.tcl``, which the flow sources at the end of its final
+report, after OpenRCX extraction, and they must agree within 1 ps with the
+final report's own worst setup and hold slack over both views. The same
+hook runs ``check_setup``, which must find no unconstrained endpoint, no
+port without a delay and no loop. A failed stage, a missing or unreadable
+report, a view with no constrained path, an untimed path or a disagreement
+ends the script with exit status 1 and no figure.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/gotphase.toml fll flow`` (no
+corners) on a clone of commit 887470a, with the search's repairs for stopped,
+late and paused clocks, in 4 min 7 s on 2 threads. The clean-clone CI run of
+commit 3b4ff22, before those repairs, gave 0 violations and 0.1462 and
+0.0982 ns, and the first cut of the search 0.1546 and 0.1126 ns in 4 min
+38 s.
+
+==========================  ============  ============
+Figure                      slow          fast
+==========================  ============  ============
+Setup slack                 99.30 ns      99.74 ns
+Hold slack                  0.1578 ns     0.1178 ns
+Row figure (worst)          0.1578 ns     0.1178 ns
+==========================  ============  ============
+
+Route violations are 0 (0 DRC, 0 antenna nets). Synthesis gives 606 cells
+with 96 flip-flops, against 84 flip-flops before the repairs, on a die of
+138.8 um square (128.5 um before).
+
+The setup slack is large because CK is timed at 8 MHz, and its worst path is
+RESETN against ck. The slack figures are hold figures, set by the hold
+repair margin of 0.1 ns.
+
 Model
 -----
 

@@ -1,16 +1,18 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first cut, with
-its cause and fix, and each attempt at a limit that was missed. Every figure
-is from the schematic. The figures of the design failures come from block runs
-of the cell at the corner named, made while it was sized and not kept as
-benches, unless the note names a bench. The figures of the attempts name
-their runs.
+These notes keep each design failure met while the macro was built, with its
+cause and fix, and each attempt at a limit or target that was missed, with
+its figure and run. A figure of a design failure comes from block runs of
+the cell at the corner named, made while it was sized and not kept as
+benches, unless the note names a bench. Every attempt names its run and
+says whether it is from the schematic or the extracted core (gp_ring,
+gp_replica_bias and gp_latch_ring drawn and extracted, capacitance only).
+The design as built is described in the Design as built document, and the
+results in the datasheet.
 
 Design failures
 ---------------
-
 Ring and replica bias
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -239,16 +241,18 @@ Converter current loads the ring
    on the drawn core. D6 was reverted.
 
 Slow CK edge from the output NOR
-   The first-cut converter drove CK from a NOR whose pull-up (w=0.42 l=1 in
-   series with the enable device) was made weak to set the threshold. CK
-   then took about 13 ns to swing, and reached VDD/2 about 12 ns after the
-   input crossing, although the pair node had crossed the NOR threshold
-   3.5 ns after it (a copy of d2s_spacing that saves the pair node, tt,
-   schematic). Every device behind the pair turned into timing error
-   across that edge. The threshold is now set by a small NOR on the pair
-   node, followed by two inverters that drive CK with a 0.84 ns rising and
-   a 0.25 ns falling edge (a copy of the phases bench that saves the clocks,
-   tt, extracted core).
+   The converter drives CK from a NOR whose pull-up (w=0.42 l=1 in series
+   with the enable device) is weak, to set the threshold near 0.6 V. CK
+   takes about 13 ns to swing and reaches VDD/2 about 12 ns after the input
+   crossing, although the pair node crosses the NOR threshold 3.5 ns after
+   it (a copy of d2s_spacing that saves the pair node, tt, schematic), so
+   every device behind the pair turns into timing error across that edge.
+   A trial set the threshold with a small NOR on the pair node followed by
+   two inverters, which drove CK with a 0.84 ns rising and a 0.25 ns falling
+   edge (a copy of the phases bench that saves the clocks, tt, extracted
+   core). It did not move the row's 30-seed figure (attempt 8 of the
+   spacing mismatch below) and was not adopted, so the cell keeps the single
+   NOR. The two notes below come from that trial.
 
 Pair node floating while disabled
    With a plain sense inverter on the pair node, the node floated while EN
@@ -382,598 +386,48 @@ Swing check masked by the previous pulse
    rotation_ok, where the old check passed it.
 
 d2s_levels duty cycle on a fast edge
-   With the converter of entry 13, the d2s_levels bench printed
+   With a trial converter whose CK edge is sharp, the d2s_levels bench printed
    ck_duty_pct as -7.19e5 at tt, because its measure of the next rising
    edge starts at the first rising edge and found that same edge again.
    No row holds the duty cycle. The measure now starts from the falling
    edge.
 
-Attempts at missed limits
--------------------------
-
-Temperature drift (temp_drift, limit 6%)
-   The first cut gave 12.5% at tt (code 19), 3.9% at ss (code 25) and 28.1%
-   at ff (code 12) with the drift bench on the schematic, because the ring
-   nodes did not settle to VREF within a stage delay (design review R1).
-   The load study (``make loadstudy``, gp_oscillator with and without its
-   converters, code 16, 1.8 V, schematic with 20 fF planned on each ring
-   output) compared the loads on the final pair, OTA and CTAT share:
-
-   ==================  ==========  =====  ======  =====
-   Load                Converters  tt     ss      ff
-   ==================  ==========  =====  ======  =====
-   first cut (lvt)     on          6.47%  10.74%  2.29%
-   first cut (lvt)     off         5.48%  8.18%   2.82%
-   native 8+2          on          2.09%  1.40%   2.27%
-   native 8+2          off         2.64%  1.97%   2.04%
-   native 16+2, shunt  on          5.75%  4.18%   7.57%
-   native 16+2, shunt  off         6.29%  5.26%   7.46%
-   ==================  ==========  =====  ======  =====
-
-   The attempts, each on the drift bench or a study run at tt and code 16:
-
-   1. Native 8+2 stack alone, first-cut pair and bias: 16.2, 15.8 and 18.3%
-      (load study, first version).
-   2. Plus the pair at w=16 l=1.7 in wells on VDD: 14.6% at tt.
-   3. Plus a CTAT share of 38%: 8.9% at tt, with the 125 C point out of
-      regulation (VREP 47 mV above VREF).
-   4. Plus the native-input OTA: 2.09, 1.83 and 1.26% on the drift bench.
-   5. Stack 7+2, adopted: 1.56% at tt (code 15), 1.53% at ss_125C_1v62
-      (code 20) and 0.34% at ff_n40C_1v98 (code 10) on the drift bench, on
-      the schematic with 20 fF planned on each ring output and a w=4 l=2
-      MOS capacitor.
-   6. Drawn core, the MOS capacitor replaced by the track and RSW at
-      l=320 um: 5.43% at tt (code 15), 4.70% at ss_125C_1v62 (code 20) and
-      4.77% at ff_n40C_1v98 (code 11) (``signoff run``, extracted core).
-      The row is met, but not the plan's 3% target, because the CTAT tilt
-      was tuned against a node capacitance that held a MOS capacitor.
-
-   The attempts below move the pair wells off VDD to meet supply_drift
-   (next section), and tune the CTAT share again on the drawn core. Each is
-   ``signoff sim signoff/gotphase.toml drift --corner
-   tt_027C_1v80,ss_125C_1v62,ff_n40C_1v98 --samples 0`` on the extracted
-   core, giving tt, ss and ff in that order, with the converter pair wells
-   still on the converter tails.
-
-   7. Wells on the replica's tail node, six CTAT units and 28 IREF units (a
-      share of about 44%), RSW l=272 um: 6.12% (code 13) and 6.66% (code
-      17), and the ff run failed because VBL had not settled at 125 C (see
-      the design failure above).
-   8. Wells on the standard-Vt follower, the same share and RSW: 8.45%
-      (code 9), 8.21% (code 13) and 6.79% (code 5). The frequency fell with
-      temperature at every corner.
-   9. Seven CTAT units and 24 IREF units (about 52%), RSW l=306 um: 2.73%
-      (code 14), 3.26% (code 19) and 1.69% (code 10).
-   10. Eight CTAT units and 21 IREF units (about 59%), RSW l=302 um: 1.45%
-       (code 14), 2.14% (code 19) and 1.69% (code 10), inside the plan's 3%
-       target at each process corner.
-   11. The same share with the converter pair wells moved to VDD for the
-       fast, hot corners (Crossed corners below) and RSW l=318 um to
-       centre the trim again: 3.17% (code 15), 3.31% (code 20) and 5.32%
-       (code 10). The lighter converter input left the frequency rising
-       with temperature.
-   12. Seven CTAT units and 24 IREF units (about 52%), RSW l=322 um: 1.60%
-       (code 15), 2.44% (code 20) and 1.86% (code 10). This is the design
-       as built, inside the plan's 3% target at each process corner.
-
-Supply drift (supply_drift, limit 4%)
-   The first cut met the row with 0.04 to 0.13%. The drawn core with the
-   pair wells on VDD missed it. The attempts, each on the drift bench:
-
-   1. Pair wells on VDD, schematic with 20 fF planned on each ring output
-      and a w=4 l=2 MOS capacitor: 2.72% at tt, 2.55% at ss_125C_1v62 and
-      2.92% at ff_n40C_1v98 (met on the schematic).
-   2. Drawn core, no MOS capacitor, RSW l=320 um (VREF 0.75 V at tt):
-      4.44, 4.38 and 4.49% (``signoff run``, extracted core).
-   3. The same with RSW l=287 um (VREF 0.67 V): 4.27, 4.22 and 4.33%
-      (``signoff sim ... drift``, extracted core), with the fast corner
-      trimming to code 4, so RSW stays at 320 um.
-   4. The terms separated by a study (design failure "Supply sensitivity
-      with the wells on VDD"): the wells' gate-to-well capacitance made 3.7
-      of the 4.55%. With the wells on the tail level it fell to 0.80 and
-      0.79% at tt and ss (attempt 7 of the temperature drift), and with the
-      wells on the standard-Vt follower to 0.82, 0.81 and 0.88% (attempt 10,
-      ``signoff sim ... drift``, extracted core). What is left is the tail
-      current's own rise with VDD.
-   5. The design as built (attempt 12 of the temperature drift), with the
-      converter pair wells on VDD: 1.40, 1.35 and 1.53%. The converter
-      inputs on O0 and O2 now carry the same gate-to-well term as the ring
-      pair once did, at a smaller share of the node. The study bench
-      wellstudy (``signoff sim signoff/gotphase.toml wellstudy --corner
-      tt_027C_1v80 --samples 0``, code 16, extracted core, with attempt 10's
-      share and RSW l=302 um) gave 1.39% with the ring wells on VW and 5.00%
-      with them on VDD.
-
-Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
-   The whole sign-off run meets the binding row with 0.778 degree over 30
-   fixed-seed samples at tt, which leaves little margin and misses the
-   stretch row. The work below looked for the dominant term.
-
-   A first look: seven fixed-seed samples of the phases bench at tt gave a
-   sample sigma of 0.96 degree for the PH0 to PH1 spacing (signoff sim,
-   samples 1 to 7). Whole-macro runs with the clocks probed showed that the
-   PH0 to PH1 spacing equals the CK0 to CK90 spacing within 0.05 degree, so
-   the latch ring and buffers add little. A DC test of one converter gave an
-   input offset sigma of 6.8 mV over eight seeds, 5.6 mV of it from the
-   NMOS mirror.
-
-   The three sizings below were each run on the oscillator with its four
-   converters, nine seeds at tt and code 16, giving the CK0 to CK90 spacing
-   sigma (baseline 0.59 degree on the same seeds):
-
-   1. Converter mirror w=2 l=4 (offset sigma 5.0 mV): 0.64 degree.
-   2. Converter mirror w=2 l=8 (offset sigma 4.3 mV): 0.76 degree, with the
-      converter delay doubled to about 10 ns.
-   3. Converter mirror w=2 l=4 and pair w=8 l=3 (offset sigma 4.2 mV):
-      0.65 degree.
-
-   None reduced the spread, so the converter's DC offset alone is not the
-   main term, and the cells keep their first sizes.
-
-   A breakdown run then kept mismatch in one group of devices at a time
-   (model copies with the mismatch term zeroed, the oscillator with its four
-   converters, seeds 1 to 8 at tt, code 16). The CK0 to CK90 spacing sigma
-   came to 0.42 degree from the converter pairs, 0.40 from the converter
-   mirrors, 0.19 from the converter inverters, 0.36 from the ring pairs and
-   0.15 from the rest of the ring, 0.63 in all. The converter sizings above
-   loaded O0 and O2 more, which is the likely reason they did not help.
-
-   4. Converter pair on standard-Vt PMOS (w=6 l=2), mirror degenerated by
-      150 kOhm res_high_po in each source, inverter twice as wide: 0.52
-      degree on 16 seeds against 0.77 for the first sizing, with the
-      frequency 2.7% lower. It was not adopted, because the standard-Vt
-      pair is what left the converter tail without headroom at
-      ss_n40C_1v62 in the first place, and that corner was not run.
-
-   The ring pairs alone leave about 0.36 degree, so the stretch row (0.4
-   degree) also needs a larger ring pair.
-
-   Second revision. The ring pairs grew to w=16 l=1.7. On ten seeds at tt
-   (gp_oscillator with its converters, O0 to O2 crossing in output degrees,
-   schematic) the ring's share fell from 0.418 to 0.327 degree, less than
-   the pair area alone predicts, because the native load's mismatch now
-   takes part. The converter was studied on two new benches, d2s_spacing
-   (the four converters and the latch ring from 7.6 MHz sine inputs shaped
-   as the ring's, 0.5 V, 24 mV/ns) and ck_spacing (gp_oscillator with its
-   converters and the latch ring), with ``signoff sim ... --samples N`` at
-   tt:
-
-   ===  ==================================================  ===========  =======
-   No.  Converter                                           d2s_spacing  current
-   ===  ==================================================  ===========  =======
-   5    first cut (lvt pair w=6 l=2, mirror w=2 l=2)        0.578        12.8 uA
-   6    polarity swapped, 5 uA (C1)                         0.521 (a)    25 uA
-   7    lvt mirror w=2 l=0.5 with 71 kOhm, 4 uA (D1)        0.723
-   8    resistor-loaded preamplifier, then comparator (S1)  0.571
-   9    5 uA, lvt mirror w=2 l=2 with 62 kOhm (D5)          0.428        27.5 uA
-   10   D5 with a weaker first inverter, 52 kOhm (D6)       0.447        21.7 uA
-   11   D6 at 3 uA, 52 or 85 kOhm (T3, T4)                  0.562/0.589
-   ===  ==================================================  ===========  =======
-
-   (a) on ck_spacing, 12 seeds. The sigma is in output degrees over 30 seeds
-   unless noted, and the current is that of the four converters.
-
-   The converter-only gains did not carry into the ring. On the same 16
-   seeds of ck_spacing the first cut gave 0.747 degree and D6 0.840, because
-   the converter's mismatch acts through its load on the ring as well as
-   through its offset. The lvt pair's own offset (about 4.4 mV for 12 um2)
-   over the ring's 21 mV/ns at the crossing is about 0.41 degree by itself,
-   a floor for any lvt pair no larger than today's. A breakdown of the
-   converter alone (d2s_spacing, 16 seeds, mismatch in one group at a time)
-   gave 0.346 degree from the pair and 0.28 from the mirror for the first
-   cut, and 0.348 and 0.168 for D6. The converter keeps its first-cut
-   sizes. A smaller pair offset at the same input capacitance, or a
-   converter whose mismatch does not move the ring's load, is still needed
-   for the 0.5 degree target and the stretch row.
-
-   Third revision, converter output stage. The converter's share was split from the ring's with a copy
-   of the ck_spacing bench that also times the O0 and O2 crossings, so that the
-   CK0 to CK90 spacing is the O0 to O2 spacing (ring part) plus the difference
-   of the two converter delays (converter part). On seeds 1 to 15 at tt
-   (``signoff sim ... --corner tt_027C_1v80 --samples 15 -j 3``, extracted
-   core), the first cut gave 0.699 degree, with 0.245 from the ring part and
-   0.715 from the converter part. Each converter's delay from its crossing to
-   CK was 12.2 ns with a sigma of 0.29 ns, against the 0.21 ns that the pair's
-   offset alone explains at the ring's slope.
-
-   The kit's mismatch models vary only the threshold, with matching constants
-   of 10.89 mV um for lvt PMOS, 5.86 mV um for standard PMOS, 5.46 mV um for lvt
-   NMOS and 3.36 mV um for NMOS (the kit's global model parameters, section
-   "Matching constants"). The lvt pair of 12 um2 has an offset sigma of 4.4 mV,
-   which is the floor for any lvt pair of that area.
-
-   =====  ================================================  ===========  ===========  ========  ========
-   No.    Converter                                         d2s_spacing  ck_spacing   CK delay  current
-   =====  ================================================  ===========  ===========  ========  ========
-   12     first cut                                         0.605        0.699        12.2 ns   16.0 uA
-   13     sense inverter, then a strong NOR on CK           0.300        0.501        5.7 ns    16.7 uA
-   14     13 with an lvt mirror and 97.5 kOhm in each       0.443                     8.6 ns    16.8 uA
-          source (res_high_po w=1 l=300)
-   15     13 with the pair at w=12 l=3 (36 um2)             0.253        (b)          7.1 ns    16.9 uA
-   16     13 with the pair at w=9 l=2 (18 um2)                           (c)          5.8 ns
-   17     13 with the mirror at w=3 l=3 and the sense       0.464                     6.4 ns    16.9 uA
-          inverter twice as wide
-   18     sense NOR, then two inverters                     0.376                     5.6 ns    16.7 uA
-   =====  ================================================  ===========  ===========  ========  ========
-
-   Every figure is a sigma in output degrees over seeds 1 to 15 at tt, with
-   ``signoff sim`` on the bench named and ``--samples 15``. d2s_spacing runs the
-   converters on their own (schematic), ck_spacing on gp_oscillator with the
-   extracted core. The CK delay is from the O0 crossing to CK0 at VDD/2 (on
-   ck_spacing where it was run, else on d2s_spacing), and the current is that of
-   the four converters.
-
-   (b) not run with mismatch. At nominal the CK frequency fell from 8.070 to
-   6.332 MHz (ck_spacing, ``--samples 0``), so the ring would leave the trim
-   window.
-
-   (c) not run with mismatch. At nominal the CK frequency fell to 7.554 MHz
-   (6.4% lower), which would push ss_125C_1v62 (code 25 on the extracted core)
-   past code 28.
-
-   With entry 13 the ring part stayed at 0.244 degree, within 0.017 degree of
-   the first cut on every seed, and the converter part fell to 0.424 degree. A
-   faster output stage therefore acts on the converter's own timing and does
-   not move the ring's load. A larger pair (15 and 16) loads the ring too much,
-   and a slower mirror (14 and 17) adds delay mismatch through its pole. Entry
-   18 replaced 13 because 13 could not hold the pair node while disabled (see
-   the design failures above). It keeps the first cut's threshold of about
-   0.6 V and the same CK delay on d2s_levels (3.0 ns at tt). Its d2s_spacing
-   figure is higher than 13's, by about 1.3 times the standard error of a sigma
-   taken over 15 seeds, and its ck_spacing was not run.
-
-   Entry 18 gave 0.739 degree on the 30 fixed seeds of the spacing_sigma row
-   (``signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80
-   --samples 30 -j 3``, extracted core), against 0.738 degree for the first cut
-   in the last whole sign-off run, so the row's figure did not move. Seeds 1 to
-   15 give 0.575 degree and seeds 16 to 30 give 0.850 degree, with seed 25 at
-   43.15 degrees and seed 19 at 43.83 degrees. On seeds 1 to 15 the PH0 to PH1
-   spacing follows the CK0 to CK90 spacing of entry 13 with a correlation of
-   0.85. The first cut's per-seed phases figures and the ck_spacing split on
-   seeds 16 to 30 have not been run, so it is not known yet whether the ring or
-   the converter sets the spread there. Entry 18 was not adopted, because it
-   did not move the row's figure and its sharp edges lengthen every run of the
-   macro, so the converter keeps its first-cut output stage.
-
-   With the design as built (ring pair wells on VW, converter pair wells on
-   VDD, CTAT share about 52%, RSW l=322 um) the same 30 seeds give 0.642
-   degree (``signoff sim signoff/gotphase.toml phases --corner tt_027C_1v80
-   --samples 30``, extracted core). No breakdown was run to say which of
-   the changes moved it. The stretch row (0.4 degree) stays missed.
-
-   At nominal tt and code 16 the phases bench gives 4.0327 MHz, 101.06 uA and a
-   start-up of 1.32 us with entry 18, against 4.0318 MHz, 103.24 uA and 1.33 us
-   for the first cut on the same drawn core (``--samples 0``). The strong CK
-   edges draw less crowbar current in the latch ring than the slow ones did. At
-   ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 the eight outputs run in
-   rotation with no stray edge, the spacings lie from 44.92 to 45.09 degrees,
-   the output frequency is 3.772, 3.564 and 4.544 MHz and the start-up at most
-   1.60 us (phases, ``--samples 0``, extracted core). The converter levels hold
-   at every corner, with the pair node reaching at least 1.147 V
-   (d2s_levels), and the macro draws at most 0.144 uA with EN low
-   (enable_low). A ck_spacing run takes about 2.4 min against 1.3 min with
-   the first cut, because the sharp CK edges shorten the time step.
-
-   The pair's offset remains the largest term. A standard-Vt or NMOS input
-   would halve it at the same capacitance, but the standard-Vt pair ran out of
-   tail headroom at ss_n40C_1v62 (trial T1), and an NMOS pair needs inputs
-   above its threshold.
-
 Model
------
-
-The model bench (``python3 -m gotphase.model``) builds the oscillator's
-frequency from block runs at the corner and compares it with gp_oscillator
-and its converters at code 16, run as the trim search runs a point:
-
-* the bias bench (tb/bias.sp on sign-off's netlist) gives ITAIL at every code,
-  from a ring tail copy with its drain at 1.0 V;
-* gp_replica_bias and gp_ring with their four converters run with the tails
-  set by a bench diode of the VBT device's size, at the currents of three
-  codes, and give the ring period, the crossing times of O0, O1 and O2, the
-  converters' delays, the slopes at the crossings and the ring's own tail
-  current from its supply;
-* one ring stage, taken from the gp_ring schematic with the extracted
-  capacitance of O1P on its outputs, and one converter at its trip point
-  give .noise at the crossing.
-
-The stage delay follows td = t0 + Q / ITAIL + R / ITAIL^2 through the three
-ring runs, and f = 1 / (16 td). Jitter is each crossing's rms noise over its
-slope, summed over 16 ring crossings and 2 converter crossings of an output
-period. It is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient.
+~~~~~
 
 Ring runs from code 0
-   The first ring runs were at the tail currents of codes 0 and 31. At
-   ss_n40C_1v62 the ring never ran at code 0: VREF is 0.90 V there, and at
-   4.35 uA the replica stays 48 mV under VREF with VBL at the OTA's floor
-   of 0.51 V, so RDY never rises and the clamps hold the ring. The whole
-   oscillator does the same at code 0 (no frequency, VBL 0.51 V) and runs
-   at 3.37 MHz at code 8 (debug runs of the model's decks at
-   ss_n40C_1v62, extracted core). The ring runs now start at code 8.
-   At that corner the best code is 22, and the search meets no code
-   below 16. The limit is listed in the datasheet.
+   The model's first ring runs were at the tail currents of codes 0 and 31.
+   At ss_n40C_1v62 the ring never ran at code 0: VREF is 0.90 V there, and
+   at 4.35 uA the replica stays 48 mV under VREF with VBL at the OTA's floor
+   of 0.51 V, so RDY never rises and the clamps hold the ring (debug runs of
+   the model's decks, extracted core). The ring runs start at code 8. The
+   replica's range at the code ends is taken up under Every code at every
+   corner below.
 
 Tail current ahead of EN
    With the bench diode's current on from t = 0, the replica settled with
-   VBL at VSS and the replica output at 0.22 V at ss_n40C_1v62, codes 4 and
-   8, while the whole oscillator runs at code 8. The bias cell holds VBT at
-   VDD while EN is low, so the bench current now rises with EN.
+   VBL at VSS and the replica output at 0.22 V at ss_n40C_1v62 at codes 4
+   and 8. The bias cell holds VBT at VDD while EN is low, so the bench
+   current now rises with EN.
 
 Jitter from the wrong noise figures
    The first noise run took the square root of ngspice's onoise_total, which
-   is already an rms voltage (a 1 kOhm and 1 pF RC gives 64 uV, the kT/C
-   figure). It also took the converter's output noise at CK at its trip
-   point (0.12 V rms), and then its input noise referred to a source common
-   to both inputs, so the jitter came out at 2.9 ns and then 22 ns (model
-   bench at tt, extracted core). The stage noise is now divided by
-   the slope as it stands, and the converter is driven and referred at its
+   is already an rms voltage, and then referred the converter's noise to a
+   source common to both inputs, so the jitter came out at 2.9 ns and then
+   22 ns (model bench at tt, extracted core). The stage noise is now divided
+   by the slope as it stands, and the converter is driven and referred at its
    differential input over a band of 1/(2 d), with d its delay.
-
-Two-point delay law, attempt 1
-   td = t0 + Q / ITAIL through ring runs at codes 8 and 31 (``signoff sim
-   signoff/gotphase.toml model``, four corners, extracted core, 2 ns step)
-   gave freq_error_pct 0.22 at tt, 0.09 at ss_125C_1v62, 0.23 at
-   ff_n40C_1v98 and 2.79 at ss_n40C_1v62, over the 2% limit. A ring run at
-   the code-16 current showed why: at ss_n40C_1v62 the stage delay is 18.62,
-   17.06 and 13.86 ns at codes 8, 16 and 31, so it is not linear in
-   1 / ITAIL. VBL is 0.58 V at code 8, and with a VREF of 0.89 V the VBL
-   stack leaves its linear region over part of the swing.
-
-Three-point delay law, attempt 2
-   The R / ITAIL^2 term and a third ring run at code 20 gave 0.07, 0.30,
-   0.06 and 0.07% at tt, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 (same
-   command, 2 ns step), and the 1 ns step of the final bench gives the
-   figures of the results table.
 
 Supply current of the drawn tails
    The ring's supply current is 14% above that of a schematic tail copy
-   whose drain follows the ring's cs1 (5.01 against 4.39 uA a tail, RDY
-   high, in a model ring run at tt and code 0 made with RSW at 232 um while
-   the planted fault was tried). The drawn tail is
-   two w=4 devices, which LVS merges, while the bias cell's VBT diode and
-   the copies are one w=8 device of another model bin. The trim and RSW are
-   centred on the extracted core, so the frequency rows hold. The model
-   takes the tail current from the ring's supply, and the bias cell's diode
-   was left as it is.
+   (5.01 against 4.39 uA a tail, model ring run at tt, code 0). The drawn
+   tail is two w=4 devices, which LVS merges, while the bias cell's VBT
+   diode is one w=8 device of another model bin. The trim and RSW are
+   centred on the extracted core, so the frequency rows hold, and the model
+   takes the tail current from the ring's supply.
 
 Frequency-lock search
----------------------
-
-gp_fll (rtl/gp_fll.sv) sets the trim code at start-up by counting PH0 against
-the 1 MHz reference. After RESETN it drives code 16. For each bit from 4 down
-to 0 it sets the bit, waits 4 us for the bias, counts rising CK edges over 128
-REFCLK periods and clears the bit when the count is above 512. The code pair
-that the bit search ends on is then settled by counts: the code below and the
-code above are compared, and the one whose count is nearer 512 is kept.
-LOCKED then rises, and TRIM holds until the next reset.
-
-======== ========= ========================================================
-Port     Direction Function
-======== ========= ========================================================
-REFCLK   in        reference clock, 1 MHz
-RESETN   in        reset, active low, asserted asynchronously
-CK       in        PH0 of the macro, about 4 MHz
-TRIM     out [4:0] trim code, 16 while RESETN is low
-LOCKED   out       high from the end of the search until the next reset, and
-                   never high on a code whose ring was stopped
-======== ========= ========================================================
-
-State machine
-~~~~~~~~~~~~~
-
-The search runs in the REFCLK domain. The edge counter is the only logic in
-the CK domain.
-
-======== ==================== ===============================================
-State    REFCLK periods       Action
-======== ==================== ===============================================
-SETTLE   4, up to 16          holds the new code while the bias settles, then
-                              opens the window once the returned gate is low
-WINDOW   128                  holds the count gate high, and gives the window
-                              up if the gate is not back by the third edge
-DRAIN    3 at 4 MHz, 16 at    waits for the counter to stop, then takes its
-         most                 value
-DECIDE   1                    keeps or clears the bit, sets the next code or
-                              the final code
-DONE     until reset          holds TRIM, with LOCKED high
-FAULT    until reset          holds TRIM, with LOCKED low
-======== ==================== ===============================================
-
-When bit 0 is kept, the result was just measured and the code above it is
-measured next, unless the result is 31. When bit 0 is cleared, the code
-above the result was just measured, and the result itself was measured when
-its lowest set bit was kept. Only a result of 0, with every bit cleared, has
-no count, so code 0 is then measured. The search therefore takes five
-windows, or six when the pair needs one more count. On equal distances from
-512 the lower code is kept.
-
-The counter is 11 bits wide and stops at 2047, so a CK of up to 16 MHz is
-counted without wrapping.
-
-Repeated and stopped windows
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-A window is repeated at the same code when the returned gate hangs in any of
-three ways:
-
-* it is still high 16 periods after SETTLE begins, so the CK side has not
-  seen the last gate fall (CK held while the gate was high);
-* it is not high at the third REFCLK edge after the window opens, so CK did
-  not run at the start of the window (a late start);
-* it is not low 16 periods after the window closes, so CK stopped during the
-  window.
-
-Each code has 16 attempts, counted by the attempt register. After the
-sixteenth the window is stopped. A window given up when it opens costs 7
-periods, so the attempts cover a ring that starts up to about 110 us after
-the reset release, and a gate held high by a stopped CK for up to about
-250 us.
-
-The third edge is the earliest that every running ring meets. The gate is
-set on a REFCLK edge, two CK edges take it through the CK flops (under 1 us
-above 2 MHz) and two REFCLK edges bring it back. A CK that starts after the
-window opens but still meets the third edge loses at most about 0.6 us of
-count (under 3 edges at 4 MHz, 0.5%). One edge later would allow about
-1.6 us (1.3%), which would take most of the 1.5% frequency row. A CK below
-2 MHz can miss the third edge and is then read as stopped. The lowest
-frequency in the corner tables is 2.89 MHz (code 0, ss_125C_1v62).
-
-A stopped window reads as above 512 when a lower code has counted edges,
-because the ring then stops at the top of the replica's range, and as below
-512 otherwise, because the ring does not start at low codes, as at code 0 at
-ss_n40C_1v62 (Model). A window that comes back with a count of 0 is treated
-as stopped. A stopped code is never kept in the pair step. If the search
-would still end on one, it goes to FAULT, with LOCKED low and TRIM held,
-until the next reset. A ring that runs at no code therefore ends in FAULT at
-code 31 after five stopped windows, 566.8 us after the reset release.
-
-Clock domain crossings
-~~~~~~~~~~~~~~~~~~~~~~
-
-Each single-bit signal crosses through two flip-flops, and the count
-crosses as a held value.
-
-=================== ============ ===========================================
-Signal              Direction    Use
-=================== ============ ===========================================
-RESETN release      into each    asserted asynchronously, released on the
-                    domain       second edge of that domain's clock
-count gate          REFCLK to CK the counter clears on the edge at which the
-                                 synchronised gate rises, and counts every
-                                 later edge while it is high
-gate, returned      CK to REFCLK a window opens only while this flag is low,
-                                 must see it high by the third edge and
-                                 reads the count only after it falls again
-count, 11 bits      CK to REFCLK read directly, because it has been still for
-                                 at least two REFCLK periods when the
-                                 returned flag falls, and changes again only
-                                 after the next gate
-=================== ============ ===========================================
-
-The counter clears only when the synchronised gate rises. If CK stops while
-the gate is high, both CK flops hold it high, and a later window would add
-its edges to the old count. Opening only on a low returned flag, at least
-four periods after the gate fell, rules this out, because a CK side that
-still holds the gate keeps the flag high.
-
-Timing
-~~~~~~
-
-Each step takes 136 REFCLK periods: 4 to settle, 128 counting, 3 for the
-count to come back and 1 to decide. A stopped window takes 113. The table
-gives the time from the rising edge of RESETN to LOCKED for every run of the
-search bench (``python3 -m gotphase.fll`` on commit 844befa, Icarus 13).
-
-========================================= ======== ========== ================
-Run                                       Windows  Repeated   RESETN to LOCKED
-========================================= ======== ========== ================
-tt_027C_1v80, ss_125C_1v62, fll_code_31,  5        0          682.8 us
-fll_middle and fll_dip
-ff_n40C_1v98, ss_n40C_1v62 and fll_code_0 6        0          818.8 us
-fll_stopped                               6, one   15         795.8 us
-                                          stopped
-fll_stopped_high                          6, two   30         772.8 us
-                                          stopped
-fll_dead                                  5, all   75         no LOCKED, FAULT
-                                          stopped             at 566.8 us
-tt_027C_1v80, CK 12 us late               5        1          689.8 us
-tt_027C_1v80, CK 50 us late               5        7          731.8 us
-tt_027C_1v80, CK low from 200 to 320 us   5        3          863.8 us
-========================================= ======== ========== ================
-
-The search therefore ends within about 870 us of the reset release in every
-run. The gotphase architecture (section Logic) gives 6 x 132 us, and the
-settle wait and the return of the count flag add 4 periods to each step.
-
-Verification
-~~~~~~~~~~~~
-
-You run both Icarus benches with ``python3 -m gotphase.fll FOLDER`` (sign-off
-runs it as bench ``fll``). It checks every table first, compiles the benches
-with ``iverilog -g2012`` and prints ``failures`` and ``unknown_outputs``. It
-exits with an error, and prints no figure, when Icarus is missing, a bench
-does not compile or stops, a table is missing or garbled, rtl/tables holds no
-table or a bench's result line is missing.
-
-The search bench (rtl/gp_fll_tb.sv) drives gp_fll with a 1 MHz REFCLK and an
-oscillator model (rtl/gp_osc_model.sv). The model reads the f(code) table
-given by ``+table=`` and follows TRIM 1.5 us after it changes, well inside
-the 4 us settle wait. A frequency of 0 is a stopped ring. The model holds CK
-low while its EN input is low and starts again 37 ns after EN rises. The
-bench drives EN from three plusargs, each in us after the reset release:
-
-======================== ==================================================
-Plusarg                  Effect
-======================== ==================================================
-``+ck_late_us=``         CK starts this long after the release
-``+ck_pause_us=``        CK is held low from this time
-``+ck_pause_length_us=`` for this long, and must be given with the pause
-======================== ==================================================
-
-The bench runs once for every corner table in rtl/tables, for the seven
-synthetic tables below and for three stimuli on the typical table. It fails
-when LOCKED is not high within 1000 REFCLK periods of the reset release,
-when the final code is not a best code of the table, when TRIM or LOCKED
-moves in the 300 periods after the end of the search, and when an output is
-unknown. On a table where no code runs, it fails instead if LOCKED rises.
-
-===================== =====================================================
-Case                  What it checks
-===================== =====================================================
-fll_code_0            every count above 512, best code 0 (code 0 measured
-                      last)
-fll_code_31           every count below 512, best code 31 (no code above)
-fll_middle            monotonic, counts 503 at code 18 and 514 at code 19,
-                      so the last step must move up to 19
-fll_dip               top DAC bit 1.5 steps short, so code 15 runs above
-                      code 16, best code 16
-fll_stopped           no ring below code 9, best code 9, and the search
-                      meets the stopped ring at code 8, which must read as
-                      below 512
-fll_stopped_high      no ring at codes 24 to 31, best code 23, and code 24
-                      must read as above 512 in the bit search and must not
-                      be kept in the pair step
-fll_dead              no ring at any code, so LOCKED must stay low and TRIM
-                      must hold
-tt, CK 12 us late     the first window is repeated once, and the late
-                      start must not shorten the count of code 16
-tt, CK 50 us late     the first window is repeated seven times
-tt, CK low from 200   CK stops inside the window of code 8 and is still
-to 320 us             held when the next window is due, so the counter must
-                      be cleared before code 8 is counted again
-===================== =====================================================
-
-The best code is taken from the rounded-down count of frequency x 128 us.
-The hardware count is not always that value, because the window opens at an
-arbitrary phase of CK and holds either the rounded-down count or one more.
-In the runs above it read one more at code 16 of fll_middle (483 against
-482) and at code 8 of fll_code_0 (619 against 618). The bench therefore accepts a code when its nearer possible count is no
-farther from 512 than the farther possible count of the best code. Where two
-codes are equally far from 512, both pass. A code at 0 Hz is never accepted.
-
-Each new case fails on the search as it was before the repeated and stopped
-windows were added: fll_stopped_high and fll_dead lock on code 31, the late
-starts lock on code 17 and the pause locks on code 12 (search bench on that
-RTL, commit 844befa).
-
-The reset test (rtl/gp_fll_reset_tb.sv) holds RESETN low with REFCLK and CK
-unknown for 2 us, then steps both clocks through x on every edge for 5 us,
-then runs clean clocks (1 MHz and 4.1 MHz) before releasing RESETN and
-running the search to lock. It records every output bit that is x or z at
-any point from 2 ns after RESETN falls, and prints their number.
-
-The planted fault (tests/faults/reversed_nearest_code.patch) turns the
-final comparison round, so the search keeps the code whose count is farther
-from 512. On a patched copy ``python3 -m gotphase.fll`` prints 10 failures:
-three corner tables (ff_n40C_1v98, ss_n40C_1v62 and tt_027C_1v80), the three
-stimuli on the typical table and fll_code_0, fll_middle, fll_dip and
-fll_stopped. At ss_125C_1v62 both codes of the pair are accepted,
-fll_code_31 ends with no final comparison, fll_stopped_high keeps the only
-running code of its pair and fll_dead never locks.
-
-Design failures
-~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~
 
 Reset at time 0
    With RESETN set low at time 0, the asynchronous resets saw no falling
@@ -987,8 +441,8 @@ Model start
 
 Unknown check on a concatenation
    Icarus 12 and 13 return true for ``$isunknown`` of any concatenation,
-   such as ``{TRIM, LOCKED}``, even when every bit is known. The search bench
-   reported hundreds of false unknown outputs. The benches now use the
+   such as ``{TRIM, LOCKED}``, even when every bit is known, and the search
+   bench reported hundreds of false unknown outputs. The benches now use the
    reduction XOR (``^{TRIM, LOCKED} === 1'bx``) or test bit by bit.
 
 Icarus 12
@@ -999,682 +453,203 @@ Icarus 12
 Stopped ring read as a slow one
    A window whose gate never came back first counted as 0 edges, so a ring
    stopped at codes 24 to 31 drove the search to code 31, where LOCKED rose
-   with no clock. With every code stopped the bench passed, because every
-   code was equally far from 512. Stopped windows now read as above or below
-   512 by the rule above, a stopped code is never kept, and the bench never
-   accepts a code at 0 Hz.
+   with no clock. Stopped windows now read as above or below 512 (Design as
+   built, Repeated and stopped windows), a stopped code is never kept, and
+   the bench never accepts a code at 0 Hz.
 
 Late start
    A CK that started 8 us or more after the reset release shortened the
-   first count, and the search locked on code 16 or 17 instead of 15 on the
-   typical table (1.8 to 3.2% high). The window is now repeated until the
-   gate comes back by the third edge.
+   first count, and the search locked 1.8 to 3.2% high on the typical table.
+   The window is now repeated until the gate comes back by the third edge.
 
 Pause across two windows
    With CK held low from 200 to 320 us, the CK side kept its synchronised
    gate high, its counter was never cleared and the next count added to the
-   old one. The search locked on code 12 (3.75% low). A window now opens
+   old one, so the search locked on code 12 (3.75% low). A window now opens
    only on a low returned flag.
 
-Limits
-~~~~~~
-
-The search assumes that the frequency rises with the code. Where one DAC
-step runs backwards near the target, it can end one or two codes from the
-best code, within half a step plus half the backward step. Two tables in
-tests/cases are kept as listed misses, which the fll bench does not run.
-tests/test_fll.py checks that the search bench reports each as one failure
-on the code given.
-
-================== =============================================== =========
-Table              Counts                                          Search
-                                                                   ends on
-================== =============================================== =========
-fll_dip_miss       506 at 16, 512 at 15 and 518 at 17, best 15     16, 1.2%
-                                                                   high
-fll_dip_two_codes  507 at 14, 518 at 15 and 513 at 16, best 16     14, 0.90%
-                                                                   low
-================== =============================================== =========
-
-The search never measures the best code of either table. A corner table
-with such a step near its target would fail logic_bench, because the bench
-compares with the best code of the whole table.
-
-A pause of CK that starts and ends inside one window is not seen, because
-the returned gate stays high throughout and falls normally after the window
-closes. The count is then short. With CK held low from 100 to 120 us after
-the release on the typical table, code 16 counts 440 instead of 521 and the
-search locks on code 17. tests/test_fll.py keeps this run as a listed miss
-with one failure on code 17. A CK that starts more than about 110 us late,
-or stays stopped with the gate held for more than about 250 us, uses up the
-attempts of a code, which is then read as stopped and may be locked past.
-
-Place and route of the frequency-lock search
---------------------------------------------
-
-gp_fll is placed and routed by the kit's stock OpenROAD flow on sky130hd.
-The script ``flow/run.sh`` takes ``rtl/gp_fll.sv`` through synthesis,
-floorplan, placement, clock tree, routing and the final report in
-``build/flow``, and then reads three figures from the flow's own final
-reports. You run it from the project's root::
-
-   bash flow/run.sh
-
-Progress goes to stderr, and stdout carries exactly three lines::
-
-   route_violations = 0
-   slack_slow_ns = 0.1578
-   slack_fast_ns = 0.1178
-
-The bench ``flow`` in the sign-off configuration runs the same command once,
-with no corners, because the flow times its own two Liberty views whatever
-the analog corner. The rows logic_routed, logic_slack_slow and
-logic_slack_fast read its figures. To run the flow on another copy of the
-RTL, name the file in ``GP_FLL_RTL``.
-
-Settings
-~~~~~~~~
-
-==========================  ==============================================
-Setting                     Value
-==========================  ==============================================
-Platform                    sky130hd
-HDL front end               slang (``SYNTH_HDL_FRONTEND``)
-Slow view (``slow``)        sky130_fd_sc_hd__ss_n40C_1v60
-Fast view (``fast``)        sky130_fd_sc_hd__ff_n40C_1v95
-Hold repair margin          0.1 ns (``HOLD_SLACK_MARGIN``)
-Core utilisation            30%
-Placement density           0.60
-Threads                     2 (``NUM_CORES``)
-ABC delay target            125000 ps (``ABC_CLOCK_PERIOD_IN_PS``)
-==========================  ==============================================
-
-Both views come from the PDK's own Liberty folder and are the nearest to the
-macro's supply range of 1.62 to 1.98 V. The cold slow view is used because
-it is the slower one for data at 1.60 V. A standalone OpenROAD session on the
-routed gp_fll of the run below, reading four views, gave a longest
-register-to-register arrival of 12.07 ns on refclk and 6.17 ns on ck with
-ss_n40C_1v60, against 10.51 ns and 5.79 ns with ss_100C_1v60. Every view met
-setup and hold in that session (worst hold 0.1116 ns, at ff_n40C_1v95).
-
-The ABC delay target is set by hand, because the flow otherwise takes the
-first ``-period`` of the SDC, which is REFCLK's 1000 ns, as 1000 ps.
-
-Clocks and constraints
-~~~~~~~~~~~~~~~~~~~~~~
-
-=======  ======  =======  ===============================================
-Clock    Port    Period   Ports timed against it
-=======  ======  =======  ===============================================
-refclk   REFCLK  1000 ns  RESETN in (200 ns max), TRIM and LOCKED out
-                          (200 ns max), all with 0 ns min
-ck       CK      125 ns   RESETN in (25 ns max, 0 ns min)
-=======  ======  =======  ===============================================
-
-CK is PH0, which runs at 4 MHz only at the best code. The search tries every
-bit on its way down, so PH0 meets codes up to 31, where the tail current is
-75/60 of that at code 16. At ff_n40C_1v98 the best code is 10, so code 16
-runs at about 4.4 MHz and code 31 at about 5.6 MHz, an estimate that takes
-the frequency as proportional to the tail current. CK is therefore timed at
-8 MHz, which also covers an uneven PH0 duty cycle.
-
-The two clocks are asynchronous (``set_clock_groups -asynchronous``),
-because the domains meet only through the two-flop synchronisers and the
-count handshake of gp_fll. RESETN clears both domains, so its input delay is
-given against each clock. Inputs are driven by sky130_fd_sc_hd__buf_2 and
-outputs carry 20 fF.
-
-The SDC applies a 5% derate to cell and net delays
-(``set_timing_derate -early 0.95`` and ``-late 1.05``). The flow carries it
-into the SDC of every stage, so the timing repairs and the final report both
-see it. The script fails if the SDC of the final report does not hold both
-factors.
-
-Figures
-~~~~~~~
-
-route_violations is the detailed router's count of DRC violations, checked
-against the violations listed in its report, plus the nets with antenna
-violations after routing. slack_slow_ns and slack_fast_ns are each the worst
-of setup and hold slack at that view. They are written by
-``flow/corner_slack.tcl``, which the flow sources at the end of its final
-report, after OpenRCX extraction, and they must agree within 1 ps with the
-final report's own worst setup and hold slack over both views. The same
-hook runs ``check_setup``, which must find no unconstrained endpoint, no
-port without a delay and no loop. A failed stage, a missing or unreadable
-report, a view with no constrained path, an untimed path or a disagreement
-ends the script with exit status 1 and no figure.
-
-Results
-~~~~~~~
-
-The figures come from ``signoff sim signoff/gotphase.toml fll flow`` (no
-corners) on a clone of commit 887470a, with the search's repairs for stopped,
-late and paused clocks, in 4 min 7 s on 2 threads. The clean-clone CI run of
-commit 3b4ff22, before those repairs, gave 0 violations and 0.1462 and
-0.0982 ns, and the first cut of the search 0.1546 and 0.1126 ns in 4 min
-38 s.
-
-==========================  ============  ============
-Figure                      slow          fast
-==========================  ============  ============
-Setup slack                 99.30 ns      99.74 ns
-Hold slack                  0.1578 ns     0.1178 ns
-Row figure (worst)          0.1578 ns     0.1178 ns
-==========================  ============  ============
-
-Route violations are 0 (0 DRC, 0 antenna nets). Synthesis gives 606 cells
-with 96 flip-flops, against 84 flip-flops before the repairs, on a die of
-138.8 um square (128.5 um before).
-
-The setup slack is large because CK is timed at 8 MHz, and its worst path is
-RESETN against ck. The slack figures are hold figures, set by the hold
-repair margin of 0.1 ns.
-
-Failures and fixes
-~~~~~~~~~~~~~~~~~~
-
-Corner slack report
+Corner slack report in the flow
    The first report hook called ``report_worst_slack -corner``, which the
-   OpenSTA inside this OpenROAD rejects (STA-0562), and the final report
-   stopped. The hook now calls ``sta::worst_slack -corner``.
+   OpenSTA inside this OpenROAD rejects (STA-0562). The hook now calls
+   ``sta::worst_slack -corner``.
 
-Stale final report
+Stale final report in the flow
    After that failure the final report's log stayed in place, so a second
-   ``make finish`` skipped the step, exited 0 and left the old, broken
-   slack report. The script therefore empties ``build/flow`` before every
-   run and reads figures only after every stage has passed.
+   ``make finish`` skipped the step and left the old report. The script
+   empties ``build/flow`` before every run and reads figures only after
+   every stage has passed.
+
+Listed misses of the search
+   The search assumes that the frequency rises with the code. Where one DAC
+   step runs backwards near the target, it can end one or two codes from the
+   best code. Two tables in tests/cases are kept as listed misses that the
+   fll bench does not run, and tests/test_fll.py checks that the search
+   bench reports each as one failure on the code given: fll_dip_miss (best
+   15, the search ends on 16, 1.2% high) and fll_dip_two_codes (best 16, the
+   search ends on 14, 0.90% low). A pause of CK that starts and ends inside
+   one window is not seen, and the count is then short: with CK held low
+   from 100 to 120 us on the typical table the search locks on code 17, a
+   third listed miss.
 
 Crossed corners
----------------
+~~~~~~~~~~~~~~~
 
-The four corners that sign-off holds pair slow transistors with high
-passives and fast transistors with low passives, at one supply each. The
-configuration signoff/crossed/gotphase_crossed.toml includes
-signoff/gotphase.toml whole, with its rows, benches and drawn cells, and adds
-the thirteen corners below. CI does not run it, because ``make test`` only
-runs the configurations directly in signoff/. You run it with
-``make crossed`` (build/crossed/), which calls ``signoff sim
-signoff/crossed/gotphase_crossed.toml BENCH --corner NAMES --samples 0 -j 3``
-for the block benches and phases at every crossed corner and for trim at
-four of them. It takes about 75 minutes on three cores. With ``--corner``,
-every row is judged at the named corners, including supply_current, which
-the specification holds at typical alone, so its figures at crossed corners
-are given for information only.
-
-Every figure below comes from the extracted core (gp_ring, gp_replica_bias
-and gp_latch_ring, capacitance only) with gp_bias, gp_d2s and gp_buffer on
-the schematic, as signoff sim prints it. No mismatch samples were run.
-
-=======================  =======  ======  ======  ====  ====
-Corner                   Process  VDD     Temp    Res   Cap
-=======================  =======  ======  ======  ====  ====
-ss_n40C_1v98             ss       1.98 V  -40 C   high  high
-ff_125C_1v62             ff       1.62 V  125 C   low   low
-ff_125C_1v98             ff       1.98 V  125 C   low   low
-ss_n40C_1v62_rc_low      ss       1.62 V  -40 C   low   low
-ss_125C_1v62_rc_low      ss       1.62 V  125 C   low   low
-ff_n40C_1v98_rc_high     ff       1.98 V  -40 C   high  high
-ff_125C_1v62_rc_high     ff       1.62 V  125 C   high  high
-tt_027C_1v80_rhigh_clow  tt       1.80 V  27 C    high  low
-tt_027C_1v80_rlow_chigh  tt       1.80 V  27 C    low   high
-sf_n40C_1v62             sf       1.62 V  -40 C   typ   typ
-fs_n40C_1v62             fs       1.62 V  -40 C   typ   typ
-sf_125C_1v62             sf       1.62 V  125 C   typ   typ
-fs_125C_1v62             fs       1.62 V  125 C   typ   typ
-=======================  =======  ======  ======  ====  ====
-
-The skewed processes are run at the low supply only, where headroom is
-smallest, and with typical passives.
-
-First run
-~~~~~~~~~
-
-The tables of the first run are from the cells before the fixes below and
-before the well bias change (ring pair wells on VDD, CTAT share 38%, RSW
-l=320 um). A figure in bold misses its row.
-
-Block benches (``signoff sim signoff/crossed/gotphase_crossed.toml
-ring_gain d2s_levels latch_ring loop bias enable_low --corner NAMES
---samples 0 -j 3``):
-
-=======================  ==========  ===========  =============  ==========  ===========  =============  =============  ============
-Corner                   Stage gain  Tail margin  Pair high      CK low      CK high      Trim step      Idle current   IREF pin
-=======================  ==========  ===========  =============  ==========  ===========  =============  =============  ============
-Row                      >= 2.5                   >= 1.0 V       <= 0.1 V    >= 1.55 V    <= 2.5%        <= 1.0 uA      <= 0.1 V
-ss_n40C_1v98             7.62        0.404 V      1.427          0.0000      1.980        2.27           0.000          0.007
-ff_125C_1v62             3.38        0.543 V      **0.981**      0.0003      1.620        2.07           **2.846**      0.010
-ff_125C_1v98             3.46        0.849 V      **0.981**      0.0082      1.980        2.05           **5.580**      0.009
-ss_n40C_1v62_rc_low      5.96        0.182 V      1.419          0.0000      1.620        2.29           0.000          0.008
-ss_125C_1v62_rc_low      3.76        0.381 V      1.147          0.0001      1.620        2.24           0.122          0.014
-ff_n40C_1v98_rc_high     7.37        0.533 V      1.266          0.0000      1.980        2.27           0.002          0.005
-ff_125C_1v62_rc_high     4.02        0.488 V      **0.981**      0.0003      1.620        2.07           **2.846**      0.010
-tt_027C_1v80_rhigh_clow  5.40        0.430 V      1.231          0.0000      1.800        2.27           0.009          0.008
-tt_027C_1v80_rlow_chigh  4.61        0.485 V      1.231          0.0000      1.800        2.27           0.009          0.008
-sf_n40C_1v62             6.23        0.122 V      1.463          0.0000      1.620        2.28           0.001          0.007
-fs_n40C_1v62             6.37        0.316 V      1.209          0.0000      1.620        2.29           0.000          0.008
-sf_125C_1v62             3.79        0.341 V      1.198          0.0001      1.620        2.24           0.291          0.011
-fs_125C_1v62             3.84        0.537 V      **0.931**      0.0009      1.620        2.19           **1.374**      0.013
-=======================  ==========  ===========  =============  ==========  ===========  =============  =============  ============
-
-The columns are the rows ring_stage_gain, converter_swing,
-converter_clock_low, converter_clock_high, trim_step, disabled_current and
-disabled_iref_pin. The tail margin of the ring (ring_gain) has no row.
-disabled_phases_low and disabled_phases_high are met at every corner
-(0.35 mV at most).
-
-=======================  =============  ==============  ================  =============  ===================
-Corner                   Loop PM (deg)  Loop gain (dB)  Swing error (mV)  Settling (us)  Latch spacing (deg)
-=======================  =============  ==============  ================  =============  ===================
-Row                      >= 60
-ss_n40C_1v98             82.2           26.3            -2.5              0.90           44.99 to 45.03
-ff_125C_1v62             77.3           40.4            -1.1              1.25           44.99 to 45.02
-ff_125C_1v98             78.5           43.7            -2.1              1.30           44.99 to 45.02
-ss_n40C_1v62_rc_low      66.4           51.2            -0.2              1.04           **void**
-ss_125C_1v62_rc_low      79.8           36.5            0.6               1.36           **void**
-ff_n40C_1v98_rc_high     138.7          1.8             -29.5             0.75           45.00 to 45.02
-ff_125C_1v62_rc_high     68.6           41.7            -2.1              1.06           44.99 to 45.02
-tt_027C_1v80_rhigh_clow  63.9           34.9            -1.9              1.01           44.99 to 45.03
-tt_027C_1v80_rlow_chigh  71.2           49.8            -1.0              1.03           44.99 to 45.03
-sf_n40C_1v62             83.7           19.1            -3.1              1.17           **void**
-fs_n40C_1v62             61.2           47.6            -0.9              1.08           44.99 to 45.03
-sf_125C_1v62             79.8           42.7            -0.3              1.20           44.99 to 45.03
-fs_125C_1v62             68.7           43.0            -1.9              1.18           44.99 to 45.03
-=======================  =============  ==============  ================  =============  ===================
-
-The loop columns come from the loop bench, whose only row is
-loop_stability. The latch ring bench (latch_ring) has no row. Its spacings
-are held to the specification's 42.5 to 47.5 degrees here, and every run
-that completed reports rotation_ok = 1. The phase margin of 138.7 degrees
-at ff_n40C_1v98_rc_high meets the row but has no meaning, because the loop
-no longer regulates there (see below).
-
-The whole macro at code 16 (``signoff sim
-signoff/crossed/gotphase_crossed.toml phases --corner NAMES --samples 0
--j 2``):
-
-=======================  ==========  ================  ========  ========  =============  ===========  ==========
-Corner                   Output      Spacing           Rotation  Start-up  Bias settled   Stray edges  Supply
-=======================  ==========  ================  ========  ========  =============  ===========  ==========
-Row                                  42.5 to 47.5 deg  1         <= 4 us   <= 2 us        0
-ss_n40C_1v98             3.938 MHz   44.98 to 45.02    1         1.29 us   0.99 us        0            104.7 uA
-ff_125C_1v62             4.114 MHz   44.99 to 45.03    1         1.48 us   1.29 us        0            104.6 uA
-ff_125C_1v98             4.282 MHz   44.99 to 45.02    1         1.33 us   1.34 us        **32**       122.8 uA
-ss_n40C_1v62_rc_low      4.174 MHz   44.96 to 45.05    1         1.44 us   1.14 us        0            100.6 uA
-ss_125C_1v62_rc_low      4.011 MHz   44.99 to 45.04    1         1.54 us   1.39 us        0            99.1 uA
-ff_n40C_1v98_rc_high     4.263 MHz   44.98 to 45.02    1         1.14 us   0.83 us        0            109.1 uA
-ff_125C_1v62_rc_high     3.641 MHz   44.99 to 45.02    1         1.45 us   1.13 us        0            100.3 uA
-tt_027C_1v80_rhigh_clow  3.795 MHz   44.99 to 45.02    1         1.31 us   0.98 us        0            101.1 uA
-tt_027C_1v80_rlow_chigh  4.289 MHz   44.98 to 45.03    1         1.36 us   1.09 us        0            105.6 uA
-sf_n40C_1v62             4.239 MHz   44.96 to 45.07    1         1.54 us   1.27 us        0            99.7 uA
-fs_n40C_1v62             3.664 MHz   44.99 to 45.02    1         1.43 us   1.08 us        0            98.2 uA
-sf_125C_1v62             4.043 MHz   44.98 to 45.04    1         1.44 us   1.26 us        0            99.3 uA
-fs_125C_1v62             3.577 MHz   44.99 to 45.03    1         1.55 us   1.24 us        0            98.3 uA
-=======================  ==========  ================  ========  ========  =============  ===========  ==========
-
-The rows are spacing, function, startup, bias_startup and no_stray_edges.
-The supply current is for information, since supply_current holds only at
-typical.
-
-The trim search ran where the output at code 16 lies farthest from 4 MHz:
-the three slowest crossings and the fastest one (``signoff sim
-signoff/crossed/gotphase_crossed.toml trim --corner NAMES --samples 0
--j 2``). The rows are trim_window (codes 3 to 28) and freq_trimmed (3.94
-to 4.06 MHz).
-
-=======================  =========  ==========
-Corner                   Best code  Output
-=======================  =========  ==========
-ff_125C_1v62_rc_high     24         4.003 MHz
-fs_125C_1v62             26         4.017 MHz
-fs_n40C_1v62             22         3.978 MHz
-tt_027C_1v80_rlow_chigh  11         3.985 MHz
-=======================  =========  ==========
-
-Failures and fixes
-~~~~~~~~~~~~~~~~~~
+``make crossed`` runs signoff/crossed/gotphase_crossed.toml, which includes
+the macro's configuration whole and adds thirteen corners: ss_n40C_1v98,
+ff_125C_1v62, ff_125C_1v98, ss and ff with the passives crossed (rc_low,
+rc_high), tt with high resistors and low capacitors and the reverse, and
+sf and fs at -40 and 125 C at 1.62 V. The first run (cells before the fixes
+below) missed four rows. Each failure, its cause and its fix:
 
 Converter pair high level at fast and hot corners (converter_swing)
    With the pair's wells on the tail, the pair node reached only 0.981 V at
-   ff_125C_1v62, ff_125C_1v98 and ff_125C_1v62_rc_high, and 0.931 V at
-   fs_125C_1v62 (d2s_levels). With the input low the pair node follows the
-   tail, which sits one lvt source-gate voltage above the input, and that
-   voltage is smallest with fast PMOS at 125 C (threshold 0.11 V at
-   fs_125C_1v62, schematic operating point). The wells now sit on VDD, so
-   body effect raises the threshold to 0.26 V there. The pair node then
-   reaches 1.051 V at fs_125C_1v62, 1.095 V at ff_125C_1v62 and 1.155 V at
-   ff_125C_1v98, and 1.335, 1.452, 1.236 and 1.388 V at tt_027C_1v80,
-   ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98, with CK levels within 1.5
-   mV of the rails (``signoff sim signoff/crossed/gotphase_crossed.toml
-   d2s_levels enable_low --corner ... --samples 0``). The cost is headroom
-   at cold. With both inputs at 0.48 V, the tail keeps 0.098 V above its
-   saturation voltage at ss_n40C_1v62 and 0.056 V at sf_n40C_1v62, against
-   0.162 and 0.112 V before (schematic operating point of one converter).
-   Narrower and longer pairs of the same area (w=3 l=4) gave 1.099 V at
-   fs_125C_1v62 but left no margin at sf_n40C_1v62, so they were not used.
-
-   At tt_027C_1v80 the phases bench with both fixes gives spacings of 44.98
-   to 45.03 degrees, rotation, start-up in 1.32 us, no stray edges and 104.2
-   uA, within supply_current (``signoff sim
-   signoff/crossed/gotphase_crossed.toml phases --corner
-   tt_027C_1v80,ff_125C_1v98 --samples 0``). Its waveforms from t = 0 show
-   PH0 to PH3 at VSS and PH4 to PH7 at VDD until the start, PH0 rising first
-   at 1.05 us and no edge out of turn.
-
-   The converter's input load on the ring also falls. The macro at code 16
-   runs at 4.143 MHz at tt_027C_1v80 against 4.03 MHz before, and at
-   4.501 MHz against 4.282 MHz at ff_125C_1v98 (phases, extracted core).
-   The trim search at ff_n40C_1v98 then finds code 5
-   (3.990 MHz, against code 7 before), two codes inside trim_window, with
-   VBL at 0.53 V. The spacing mismatch row
-   (30 samples at tt) has not been run since, and must be before the change
-   is taken.
+   ff_125C_1v62 and 0.931 V at fs_125C_1v62 (d2s_levels), because the lvt
+   source-gate voltage is smallest with fast PMOS at 125 C. The wells now
+   sit on VDD, and body effect lifts the node to 1.051 V at fs_125C_1v62
+   and 1.095 V at ff_125C_1v62. The cost is tail headroom at cold: 0.098 V
+   above saturation at ss_n40C_1v62 and 0.056 V at sf_n40C_1v62 (schematic
+   operating point of one converter). The row converter_swing_hot keeps the
+   case at ff_n40C_1v98 with the temperature and supply crossed.
 
 Idle current at fast and hot corners (disabled_current)
-   With EN low the macro drew 5.58 uA at ff_125C_1v98, 2.85 uA at
-   ff_125C_1v62 and 1.37 uA at fs_125C_1v62 (enable_low). A run with one
-   supply for each block at ff_125C_1v98 put 5.18 uA in the eight phase
-   buffers, 0.16 uA in the converters, 0.11 uA in the replica, 0.10 uA in
-   gp_bias and 0.06 uA in the latch ring. The buffers' PMOS at l=0.15 leak
-   224 nA/um there, against 8.2 nA/um at l=0.18 and 0.04 nA/um at l=0.25,
-   while their drive at ss_n40C_1v62 falls by 19% and 42% (single-device
-   operating points). Both buffer PMOS are now l=0.18, 1.25 times as wide
-   (w=1.9 and 7.5). The macro then draws 0.502 uA at ff_125C_1v98, 0.384 uA
-   at ff_125C_1v62 and 0.418 uA at fs_125C_1v62, and 0.005, 0.0003, 0.065
-   and 0.0007 uA at tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and
-   ff_n40C_1v98, with PH0 to PH3 within 4 uV of VSS and PH4 to PH7 at VDD.
+   With EN low the macro drew 5.58 uA at ff_125C_1v98, 5.18 uA of it in the
+   buffers' PMOS at l=0.15 (224 nA/um there against 8.2 nA/um at l=0.18).
+   Both buffer PMOS are now l=0.18 and 1.25 times as wide, and the macro
+   draws 0.502 uA there. The row disabled_current_hot keeps the case.
 
 Latch ring bench window
-   The latch_ring bench voided at ss_n40C_1v62_rc_low, ss_125C_1v62_rc_low
-   and sf_n40C_1v62, because the search for the last output's next rise ran
-   past the 4.0 us stop (the first PH0 rise after 2.7 us came at 2.783 us).
-   The circuit ran in rotation with spacings of 44.99 to 45.05 degrees in
-   those runs. With the fixed cells, the search at the locked corner
-   ss_n40C_1v62 also ends at 4.0017 us. The bench now stops at 4.1 us and
-   keeps its window. Its waveforms from t = 0 at ss_n40C_1v62 show the
-   recovery from Q = 1010 within the first 0.15 us and every output's next
-   rise before 4.1 us. With both fixes above, the spacings are 44.98 to
-   45.05 degrees with rotation_ok = 1 at the three crossings and at the four
-   locked corners (``signoff sim signoff/crossed/gotphase_crossed.toml
-   latch_ring --corner ... --samples 0``).
+   The latch_ring bench voided at three slow crossings, because the search
+   for the last output's next rise ran past the 4.0 us stop. The bench now
+   stops at 4.1 us.
 
 Stray edges at ff_125C_1v98 (no_stray_edges)
-   The macro gave 32 stray edges at ff_125C_1v98. Every PH output toggled
-   four times within 35 ns of RDY (1.20 to 1.24 us), then ran in rotation.
-   A run with the clocks probed showed the cause. At RDY the start clamps
-   hold O0P and O2P at VSS, and O0N carries no current, so both inputs of
-   the CK0 and CK180 converters sit near VSS. Stage 1 and 2 are then
-   balanced, and O2N reaches only 0.22 V, because VBL is high (1.1 V) and
-   the load strong at this corner. Every converter's pair node sits at
-   about 0.60 V, at the output stage's threshold, so all four clocks rise
-   together to between 0.6 and 1.6 V while the clears let go, and the latch
-   ring runs free until the ring's swing builds up. The design relies on
-   the clamp state giving CK180 and CK270 high and CK0 and CK90 low, which
-   holds at every other corner run. With both cell fixes above, the same
-   bench gives 0 stray edges at ff_125C_1v98 and at tt_027C_1v80, and the
-   waveforms from t = 0 show PH0 rising first. The handoff still depends on
-   where a converter with equal inputs settles, so the case stays listed.
-   A lasting fix puts a defined differential on O0 during the clamp (in
-   gp_ring), or holds the clocks for a few stage delays after the clamps
-   let go.
+   Every PH output toggled four times within 35 ns of RDY, because under the
+   start clamps every converter's pair node sat at its output threshold and
+   all four clocks rose together. With the two cell fixes above the phases
+   bench gives no stray edge at any crossing, but the hand-off at RDY still
+   rests on where a converter with equal inputs settles.
 
-Replica loop out of regulation at ff_n40C_1v98_rc_high
-   The loop bench gave a loop gain of 1.8 dB and VREP 29.5 mV under VREF.
-   High resistors raise VREF to 0.830 V (0.704 V at ff_n40C_1v98), and the
-   fast native diode stack alone then carries 4.39 of the 6.02 uA tail at
-   VREP = 0.804 V. To shed current, VBL must fall to about 0.52 V, but the
-   OTA's native output device (gate at VREF, source at the 0.443 V tail)
-   enters triode below about 0.63 V (vds 0.08 V against vdsat 0.18 V,
-   schematic operating point). The floor of the OTA output follows VREF,
-   and the load's need falls as VREF rises, so the two cross at this corner.
-   The ring still runs in rotation there, at 4.263 MHz at code 16. The same
-   floor lowers the DC loop gain to 19.1 dB at sf_n40C_1v62 and 26.3 dB at
-   ss_n40C_1v98. Lowering the OTA floor, weakening the diode share of the
-   load, or deriving ISW from the resistor so that VREF follows it less
-   would each remove it.
+Loop margin with the higher swing
+   With RSW at 322 um the replica loop kept 54.7 degrees at
+   tt_027C_1v80_rhigh_clow and 58.6 at fs_n40C_1v62 with the 0.5 pF MIM
+   capacitor. At 0.8 pF it keeps 63.4 and 67.4 degrees (loop bench, extracted
+   core).
 
-Rows kept from these cases
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Replica loop at its floor at ff_n40C_1v98_rc_high
+   The loop gain was 9.3 dB and VREP sat 11.1 mV under VREF at code 16
+   (loop bench, extracted core), because high resistors raise VREF, the fast
+   native load then needs VBL near 0.58 V, and the OTA's output device
+   leaves saturation there. The ring still ran in rotation. The replica's
+   range is taken up under Every code at every corner below.
 
+In the second run (``make crossed`` on the design of commit c1d02ab,
+extracted core, no mismatch samples) every row held at every crossing
+except the replica's floor above. The whole macro at code 16 ran in
+rotation with no stray edge at 3.73 to 4.42 MHz, and the trim search found
+codes 17 to 26 at the four crossings farthest from 4 MHz.
 
-Two fixed cases are kept as rows of signoff/gotphase.toml on short benches
-at a locked corner: converter_swing_hot (d2s_levels at ff_n40C_1v98 with at
-= {temp = 125, vdd = 1.62}) and disabled_current_hot (enable_low at
-ff_n40C_1v98 with at = {temp = 125, vdd = 1.98}). Each adds one run of about
-10 s. On the fixed cells they give 1.095 V and 0.502 uA (``signoff sim
-signoff/gotphase.toml d2s_levels enable_low --samples 0``). The cells before
-the fixes gave 0.981 V and 5.58 uA under the same conditions (ff_125C_1v62
-and ff_125C_1v98, whose passives do not enter these benches). The skewed
-processes (fs_125C_1v62 for the converter) and the crossed passives can't be
-reached by ``at`` and stay listed here, as do the stray edges, the replica
-loop and the trim reach.
+Attempts at missed limits
+-------------------------
 
-Not run in the first run
-~~~~~~~~~~~~~~~~~~~~~~~~
+Temperature drift (temp_drift, limit 6%)
+   The first cut gave 12.5% at tt, 3.9% at ss and 28.1% at ff on the drift
+   bench (schematic), because the ring nodes did not settle to VREF within a
+   stage delay. The load study (``make loadstudy``, schematic) showed a
+   native 8+2 load stack at about 2% where the first cut's lvt load gave up
+   to 10.7%. Each attempt is on the drift bench at tt, ss_125C_1v62 and
+   ff_n40C_1v98 at code 16 unless noted:
 
-No mismatch sample was run at any crossed corner. The drift bench, the
-converter and clock spacing benches and the drawn-cell configurations
-(gp_ring, gp_replica_bias, gp_latch_ring) were not run at crossed corners.
-After the two cell fixes, only d2s_levels, enable_low and latch_ring were
-run at the crossings and locked corners named above, phases at tt_027C_1v80
-and ff_125C_1v98, and trim at ff_n40C_1v98. Of the drawn-cell rows that
-load the converters or buffers, ring_quadrature (0.020 degree, ``signoff sim
-signoff/gp_ring.toml ring_quadrature --corner tt_027C_1v80 --samples 0``)
-and latch_spacing (0.016 degree, ``signoff sim signoff/gp_latch_ring.toml
-latch_spacing --corner tt_027C_1v80 --samples 0``) were run at tt_027C_1v80
-alone. The whole ``make test`` was not run on the fixed cells.
+   1. Native 8+2 stack alone: 16.2, 15.8 and 18.3% (load study).
+   2. Pair at w=16 l=1.7 in wells on VDD: 14.6% at tt.
+   3. CTAT share of 38%: 8.9% at tt, out of regulation at 125 C.
+   4. Native-input OTA: 2.09, 1.83 and 1.26%.
+   5. Stack 7+2: 1.56, 1.53 and 0.34% (schematic with a planned MOS
+      capacitor).
+   6. Drawn core, track in place of the MOS capacitor: 5.43, 4.70 and 4.77%
+      (``signoff run``, extracted core).
+   7. Five trials with the wells off VDD and the CTAT share tuned again on
+      the drawn core (``signoff sim signoff/gotphase.toml drift``, extracted
+      core): from 8.45% down to 1.45%, with the fast corner's result moving
+      as the converter wells moved.
+   8. Seven CTAT units and 24 IREF units (about 52%), RSW l=322 um: 1.60,
+      2.44 and 1.86% (extracted core). This is the design as built.
 
-Second run, design as built
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Supply drift (supply_drift, limit 4%)
+   The first cut met the row with 0.04 to 0.13%. With the ring pair wells on
+   VDD the drawn core gave 4.44, 4.38 and 4.49% at tt, ss_125C_1v62 and
+   ff_n40C_1v98 (``signoff run``, extracted core), and 4.27 to 4.33% with
+   RSW at 287 um. A study on the extracted netlist found 3.7 of the 4.55% in
+   the pair's gate-to-well capacitance (design failure "Supply sensitivity
+   with the wells on VDD"). With the wells on the standard-Vt follower the
+   drift is 1.40, 1.35 and 1.53% (design as built, drift bench, extracted
+   core). ``signoff sim signoff/study/gotphase_study.toml wellstudy`` prints
+   the change with the ring wells on VW (1.39%) and on VDD (5.00%).
 
-After the well bias change, the new CTAT share and RSW l=322 um, ``make
-crossed`` was run again (block benches and phases at every crossed corner,
-trim at four), with the replica's MIM capacitor still at 0.5 pF. Every row
-is met at every crossed corner except the two below.
+Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
+   Every figure is the sigma of a spacing in output degrees over fixed-seed
+   samples at tt, code 16. The first findings:
 
-=======================  ==========  ===========  =========  =========  =========  ========  ==========  ============  ==============
-Corner                   Stage gain  Tail margin  Pair high  Trim step  Idle       Loop PM   Loop gain   Swing error   Latch spacing
-=======================  ==========  ===========  =========  =========  =========  ========  ==========  ============  ==============
-Row                      >= 2.5                   >= 1.0 V   <= 2.5%    <= 1.0 uA  >= 60
-ss_n40C_1v98             6.30        0.568 V      1.526      2.27       0.000      73.9      29.8 dB     -2.1 mV       44.99 to 45.03
-ff_125C_1v62             2.94        0.674 V      1.095      2.07       0.389      80.6      26.1 dB     0.8 mV        44.99 to 45.02
-ff_125C_1v98             2.79        1.046 V      1.155      2.05       0.507      78.1      40.3 dB     -1.4 mV       45.00 to 45.02
-ss_n40C_1v62_rc_low      5.49        0.262 V      1.452      2.29       0.000      65.3      49.4 dB     0.0 mV        44.99 to 45.05
-ss_125C_1v62_rc_low      3.48        0.505 V      1.236      2.24       0.065      80.5      24.2 dB     2.6 mV        44.99 to 45.04
-ff_n40C_1v98_rc_high     5.72        0.720 V      1.388      2.27       0.001      93.0      **9.3 dB**  **-11.1 mV**  45.00 to 45.02
-ff_125C_1v62_rc_high     3.19        0.652 V      1.095      2.07       0.390      74.0      40.6 dB     -1.0 mV       44.99 to 45.02
-tt_027C_1v80_rhigh_clow  4.48        0.585 V      1.335      2.27       0.005      **54.7**  45.7 dB     -1.2 mV       44.99 to 45.02
-tt_027C_1v80_rlow_chigh  4.03        0.620 V      1.335      2.27       0.005      64.3      49.2 dB     -0.8 mV       44.99 to 45.02
-sf_n40C_1v62             5.46        0.216 V      1.486      2.28       0.001      78.9      26.4 dB     -1.6 mV       44.98 to 45.05
-fs_n40C_1v62             5.55        0.417 V      1.283      2.29       0.000      **58.6**  45.9 dB     -0.8 mV       44.99 to 45.03
-sf_125C_1v62             3.24        0.484 V      1.278      2.24       0.162      82.1      36.0 dB     0.8 mV        44.99 to 45.04
-fs_125C_1v62             3.22        0.679 V      1.050      2.19       0.430      71.3      33.0 dB     -0.6 mV       44.99 to 45.02
-=======================  ==========  ===========  =========  =========  =========  ========  ==========  ============  ==============
+   1. Seven samples of the phases bench gave 0.96 degree, and the PH0 to PH1
+      spacing followed the CK0 to CK90 spacing within 0.05 degree, so the
+      latch ring and the buffers add little (schematic).
+   2. Three converter mirror and pair sizings on the oscillator with its
+      converters, nine seeds: 0.64 to 0.76 degree against 0.59 for the first
+      cut. The larger devices loaded O0 and O2.
+   3. A breakdown with mismatch in one group of devices at a time (seeds 1
+      to 8) gave 0.42 degree from the converter pairs, 0.40 from their
+      mirrors, 0.19 from their inverters and 0.36 from the ring pairs.
+   4. A standard-Vt pair with a degenerated mirror gave 0.52 degree on 16
+      seeds but had no tail headroom at ss_n40C_1v62, so it was not used.
+   5. The ring pairs grew to w=16 l=1.7, and the ring's share fell from 0.418
+      to 0.327 degree on ten seeds (schematic).
+   6. Converters with a polarity swap, lvt mirrors with degeneration, a
+      resistor-loaded preamplifier or 5 uA tails (trials C1, D1, S1, D5, D6,
+      T3, T4 on the bench d2s_spacing, 30 seeds) reached 0.428 degree on
+      their own, but D6 gave 0.840 degree against 0.747 for the first cut on
+      16 seeds of ck_spacing, because the converter's mismatch acts through
+      its load on the ring as well as through its offset.
+   7. A split on a copy of ck_spacing (seeds 1 to 15, extracted core) gave
+      0.245 degree for the ring part and 0.715 for the converter part against
+      a total of 0.699. A sense inverter with a strong NOR cut the
+      converter part to 0.424 degree. Larger pairs (18 and 36 um2) lowered
+      the ring frequency 6.4 and 21.5%, and slower mirrors added delay
+      mismatch.
+   8. The sense NOR with two inverters gave 0.739 degree on the
+       30 seeds of the row (``signoff sim signoff/gotphase.toml phases
+       --corner tt_027C_1v80 --samples 30``, extracted core) against 0.738
+       for the first cut, so it was not adopted.
+   9. The design as built (ring wells on VW, converter wells on VDD, CTAT
+       share about 52%, RSW l=322 um) gives 0.642 degree on the same 30
+       seeds at reltol 1e-4, and 0.658 degree in the clean-clone run of
+       c1d02ab at reltol 1e-3.
 
-The figures come from ``make crossed`` (``signoff sim
-signoff/crossed/gotphase_crossed.toml ring_gain d2s_levels latch_ring loop
-bias enable_low --samples 0 -j 3``, extracted core). The converter clock
-levels are within 1.5 mV of the rails at every crossing, the IREF pin sits
-at 14 mV or less with EN low, and the rows converter_swing_hot and
-disabled_current_hot read 1.050 V and 0.515 uA at worst.
-
-Loop margin at tt with high resistors and low capacitors, and at fs_n40C_1v62
-   The loop kept 54.7 and 58.6 degrees there, and 57.6 degrees at the
-   locked tt corner. This is the design failure "Loop margin with the
-   higher swing" above. With the MIM capacitor at 0.8 pF the loop keeps
-   63.4 and 67.4 degrees at these two crossings (``signoff sim
-   signoff/crossed/gotphase_crossed.toml loop --corner ... --samples 0``,
-   extracted core). The other crossings were not run again at 0.8 pF.
-
-Replica loop at its floor at ff_n40C_1v98_rc_high (listed, open)
-   The loop gain is 9.3 dB and VREP sits 11.1 mV under VREF at code 16, as
-   in the first run. High resistors raise VREF (0.73 V), the fast native
-   load then needs VBL near 0.58 V, and the OTA's output device leaves
-   saturation there. The ring still runs in rotation at this crossing. The
-   case stays listed: lowering the OTA floor (a lower-threshold or folded
-   output) or a load that needs a higher VBL at fast corners would remove
-   it, and neither was tried.
-
-Stray edges at ff_125C_1v98 (listed)
-   The phases bench gives no stray edge at ff_125C_1v98 or at any other
-   crossing with the design as built (table below). The hand-off at RDY
-   still rests on converters whose inputs both sit near VSS under the start
-   clamp, so the case stays listed. Holding the clocks for a few stage
-   delays after the clamps let go, or a defined differential on O0 during
-   the clamp, would remove the dependence. Neither was tried.
-
-The whole macro at code 16 runs in rotation at every crossing, with no
-stray edge (``signoff sim signoff/crossed/gotphase_crossed.toml phases
---samples 0 -j 3``, extracted core, MIM capacitor at 0.5 pF). The supply
-current is for information only.
-
-=======================  =========  ================  ========  ========  ============  ===========  ========
-Corner                   Output     Spacing           Rotation  Start-up  Bias settled  Stray edges  Supply
-=======================  =========  ================  ========  ========  ============  ===========  ========
-Row                                 42.5 to 47.5 deg  1         <= 4 us   <= 2 us       0
-ss_n40C_1v98             3.734 MHz  44.98 to 45.02    1         1.19 us   0.87 us       0            106.9 uA
-ff_125C_1v62             4.334 MHz  44.99 to 45.03    1         1.37 us   1.11 us       0            105.6 uA
-ff_125C_1v98             4.415 MHz  44.99 to 45.02    1         1.34 us   1.13 us       0            117.6 uA
-ss_n40C_1v62_rc_low      4.115 MHz  44.95 to 45.07    1         1.31 us   0.98 us       0            104.3 uA
-ss_125C_1v62_rc_low      4.038 MHz  44.98 to 45.04    1         1.47 us   1.25 us       0            102.0 uA
-ff_n40C_1v98_rc_high     3.981 MHz  44.99 to 45.02    1         1.08 us   0.79 us       0            110.3 uA
-ff_125C_1v62_rc_high     3.965 MHz  44.99 to 45.02    1         1.36 us   1.10 us       0            102.0 uA
-tt_027C_1v80_rhigh_clow  3.895 MHz  44.99 to 45.02    1         1.22 us   0.90 us       0            105.1 uA
-tt_027C_1v80_rlow_chigh  4.264 MHz  44.98 to 45.03    1         1.24 us   0.95 us       0            109.2 uA
-sf_n40C_1v62             4.281 MHz  44.96 to 45.06    1         1.44 us   1.00 us       0            103.8 uA
-fs_n40C_1v62             3.597 MHz  44.97 to 45.04    1         1.30 us   0.95 us       0            102.0 uA
-sf_125C_1v62             4.276 MHz  44.98 to 45.04    1         1.38 us   1.15 us       0            103.1 uA
-fs_125C_1v62             3.812 MHz  44.99 to 45.02    1         1.44 us   1.14 us       0            101.4 uA
-=======================  =========  ================  ========  ========  ============  ===========  ========
-
-The trim search at the four crossings farthest from 4 MHz at code 16 in the
-first run gives codes 20 (fs_125C_1v62, 3.983 MHz), 17
-(ff_125C_1v62_rc_high, 4.010 MHz), 23 (fs_n40C_1v62, 4.007 MHz) and 11
-(tt_027C_1v80_rlow_chigh, 3.981 MHz), inside trim_window and freq_trimmed
-(``signoff sim signoff/crossed/gotphase_crossed.toml trim --samples 0 -j
-3``, extracted core).
-
-Not run in the second run: mismatch samples, the drift bench and the
-drawn-cell configurations at crossed corners, and the block benches and
-phases with the 0.8 pF MIM capacitor (only the loop bench at
-tt_027C_1v80_rhigh_clow and fs_n40C_1v62 was run with it).
+   The kit's mismatch models vary only the threshold, with matching
+   constants of 10.89 mV um for lvt PMOS and 5.86 mV um for standard PMOS.
+   The converter's lvt pair of 12 um2 therefore has an offset sigma of
+   4.4 mV, which over the ring's 21 mV/ns at the crossing is about 0.41
+   degree, a floor for any lvt pair of that area.
 
 Run time
 --------
 
-With the first cut, a whole CI run (``bash .ci/run`` on a clean clone with an
-empty HOME, 8 cores, eight ngspice runs at a time) took 42 min 8 s of real
-time and 285 CPU minutes. The sign-off spec check took 2204 s and the planted fault 273 s. A
-phases run took about 6.6 min with every core busy, a trim run about 8 min and
-a drift run about 6.5 min. This is above the 30-minute aim and about four
-times the plan's estimate of 70 CPU minutes, mostly because the 34 phases
-runs (four corners and 30 mismatch samples) take about 6 CPU minutes each at
-reltol 1e-4 and a 0.5 ns step.
-
-Transient step of the phases bench
-   The first cut at tt and code 16 was run with the step and stop changed
-   in a copy of tb/phases.sp (``signoff sim signoff/gotphase.toml phases
-   --corner tt_027C_1v80 --samples 0``, schematic). A 0.5 ns step to 5.7 us
-   gave 3.7872 MHz in 6.9 min, a 1 ns step to 3.6 us gave 3.7862 MHz
-   (0.03% apart) in 4.5 min, and a 2 ns step gave 3.7824 MHz (0.10% from
-   1 ns). The step is limited by the circuit's own edges, so the time falls
-   less than the step grows. A run with reltol 1e-3 took 1.7 min but moved
-   the spacings by up to 0.8 degree, so reltol stays at 1e-4. The bench now
-   runs at 1 ns to 3.2 us, which leaves room for a start-up of up to 2.0 us
-   and four good cycles after it. A longer start-up fails the measurement,
-   because too few good cycles remain.
-
 Step and tolerance of the macro benches
-   The phases bench was run with the step, the stop time and reltol changed
-   in copies of tb/phases.sp and signoff/gotphase.toml (``signoff sim
-   signoff/gotphase.toml phases --corner NAME --samples 0``, extracted core,
-   one run at a time where a CPU time is given). The reference is the
-   setting of the last clean-clone run (reltol 1e-4, 1 ns, EN at 0.2 us,
-   stop 3.2 us), and its ss_n40C_1v62 line is taken from that run (commit
-   75d991a).
+   The macro benches run at ngspice's own reltol of 1e-3 with a 1 ns step,
+   EN at 0.1 us and a 2.8 us stop. At tt the period is within 0.02% and each
+   spacing within 0.18 degree of reltol 1e-4 runs, in half the CPU time
+   (94 s against 193 s). A 2 ns step moved the period 0.116% and the
+   spacings up to 0.73 degree at ss_n40C_1v62, so 1 ns is the largest step
+   that moves the period by under 0.1% against half of it at every corner
+   tried, and 0.5 ns moves it 0.007% at tt (copies of tb/phases.sp and
+   signoff/gotphase.toml, ``signoff sim ... phases --samples 0``, extracted
+   core). ring_quadrature steps at 1 ns (0.0151 against 0.0165 degree at
+   0.5 ns) and latch_spacing at 0.2 ns (0.0171 against 0.0158 degree at
+   0.05 ns). The slowest start-up is 1.58 us, so four good cycles end by
+   about 2.43 us.
 
-   ============= ========= ====== ========== ========== =================
-   Corner        reltol    Step   Stop, EN   f (MHz)    Spacings (deg)
-   ============= ========= ====== ========== ========== =================
-   tt_027C_1v80  1e-4      1 ns   3.2, 0.2   4.0757     44.987 to 45.024
-   tt_027C_1v80  1e-4      2 ns   3.2, 0.2   4.0757     44.952 to 45.050
-   tt_027C_1v80  5e-4      1 ns   3.2, 0.2   4.0758     44.973 to 45.038
-   tt_027C_1v80  1e-3      1 ns   3.2, 0.2   4.0762     44.898 to 45.115
-   tt_027C_1v80  1e-3      0.5 ns 3.2, 0.2   4.0765     44.882 to 45.125
-   tt_027C_1v80  1e-3      1 ns   2.8, 0.1   4.0760     44.883 to 45.098
-   tt_027C_1v80  1e-3      2 ns   2.8, 0.1   4.0742     44.702 to 45.319
-   tt_027C_1v80  1e-3      4 ns   2.8, 0.1   4.0677     43.174 to 47.431
-   ff_n40C_1v98  1e-4      1 ns   2.8, 0.1   4.4168     44.977 to 45.023
-   ff_n40C_1v98  1e-3      1 ns   2.8, 0.1   4.4165     44.904 to 45.121
-   ss_n40C_1v62  1e-4      1 ns   3.2, 0.2   3.7009     44.953 to 45.053
-   ss_n40C_1v62  1e-3      2 ns   2.8, 0.1   3.6957     44.265 to 45.464
-   ss_n40C_1v62  1e-3      1 ns   2.8, 0.1   3.7000     44.876 to 45.178
-   ss_n40C_1v62  5e-4      1 ns   2.8, 0.1   3.7005     44.800 to 45.236
-   ============= ========= ====== ========== ========== =================
-
-   The step barely sets the run time at reltol 1e-4 (193 s at 1 ns and 197 s
-   at 2 ns of CPU at tt), because the circuit's own edges limit it there.
-   reltol 1e-3 halves it (94 s at 1 ns, 2.8 us). At reltol 1e-3 a 2 ns step
-   moves the period by 0.044% against 1 ns at tt but by 0.116% at
-   ss_n40C_1v62, with spacings off by up to 0.73 degree, so 1 ns is the
-   largest step that moves the period by under 0.1% against half of it at
-   every corner tried (0.5 ns against 1 ns: 0.007% at tt). The oscillator
-   runs of the trim, drift and model benches use the same step: at tt
-   their 2 ns period was 0.093% from the 1 ns one (model reference run,
-   4.0720 against 4.0758 MHz). At 1 ns and reltol 1e-3 the period is within
-   0.02% and each spacing within 0.18 degree of the reltol 1e-4 runs.
-   The spacing mismatch sigma takes the mean of four cycles, which moved by
-   at most 0.02 degree.
-
-   EN now rises at 0.1 us and the run stops at 2.8 us. The slowest start-up
-   is 1.58 us (ss_n40C_1v62), so four good cycles end by about 2.43 us. A
-   longer start-up fails the measurement, which finds too few good cycles.
-
-   The drawn-cell benches were cut the same way. ring_quadrature at 1 ns
-   gave 0.0151 degree against 0.0165 at 0.5 ns and a ring frequency 0.008%
-   apart, in 77 s of CPU, and the planted unshielded-track fault still read
-   7.30 degree (``signoff sim signoff/gp_ring.toml ring_quadrature --corner
-   tt_027C_1v80``, reltol 1e-4). latch_spacing at 0.2 ns gave 0.0171 degree
-   against 0.0158 at 0.05 ns, in 31 s against 71 s.
-
-   The macro's rows are judged in the order of the specification's limits,
-   so the phases runs and their 30 samples, trim and drift start first, and
-   the model and the flow run after them.
-
-Earlier runs
-   ``make test`` in a work tree (not a clean clone), 8 cores, took 32 min
-   50 s and 229 CPU minutes at reltol 1e-4. A clean clone of 75d991a took
-   41 min 40 s of real time and 258 CPU minutes, with SIGNOFF OPEN on the
-   macro configuration (every failure on the pending list, the model and
-   the search not built yet). The phases bench (34 runs) was the largest
-   part.
-
-Last clean-clone run
-   ``bash .ci/run`` on a clean clone of commit 3b4ff22 with an empty HOME,
-   8 cores, took 20 min 22 s of real time and 140 CPU minutes (8417 s
-   user), with SIGNOFF PASS on all four configurations and nothing on the
-   pending list. The macro's spec check took 1061 s and its three planted
-   faults 117 s; gp_ring took 148 s for its row and 108 s for its fault,
-   gp_latch_ring 72 s and gp_replica_bias 113 s. The stretch row
-   spacing_sigma_stretch stays missed (0.658 degree against 0.4), and the
-   stretch jitter is met (49.4 to 68.7 ps, model).
-
-Final clean-clone run
-   ``bash .ci/run`` on a clean clone of commit c1d02ab, after the search's
-   repairs, with an empty HOME, 8 cores, took 26 min 0 s of real time and
-   175 CPU minutes (10527 s user), with SIGNOFF PASS on all four
-   configurations. The macro's spec check took 1306 s and its three
-   planted faults 196 s. Every analog figure equals that of the run of
-   3b4ff22, and the flow's slacks are 0.1578 and 0.1178 ns. The pending
-   list holds the missed stretch spacing sigma and the open crossed-corner
-   case, neither judged by a locked row. The same work took 20 min 22 s in
-   the run of 3b4ff22, so the run time moves by several minutes from run to
-   run on this machine.
-
-First edges at ss_n40C_1v62
-   In the phases waveforms of that run, PH4 falls 56 ns before PH0 rises in
-   the first cycle at ss_n40C_1v62 (1.121 and 1.177 us), where the later
-   pairs of complementary edges lie within 5 ns and at tt within 2.2 ns. The
-   first latch leaves its held state slowly at the slow, cold corner, so PH0
-   and PH4 are both low for 56 ns once. No row counts it, because both edges
-   belong to the rotation and neither bounds a short pulse.
+Earlier clean-clone runs
+   ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores: 42 min 8 s
+   and 285 CPU minutes with the first cut at reltol 1e-4, 41 min 40 s and
+   258 CPU minutes on 75d991a, 20 min 22 s and 140 CPU minutes on 3b4ff22,
+   and 26 min 0 s and 175 CPU minutes on c1d02ab (SIGNOFF PASS on all four
+   configurations). The run time moves by several minutes from run to run
+   on this machine.

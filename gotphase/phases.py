@@ -118,6 +118,14 @@ def worst(values, nominal):
     return float(values[np.argmax(np.abs(values - nominal))])
 
 
+def largest_error(spacings, nominal=NOMINAL_DEG):
+    """Largest distance of any spacing from nominal; a missing spacing is an error."""
+    spacings = np.asarray(spacings, dtype=float)
+    if spacings.size == 0 or not np.all(np.isfinite(spacings)):
+        raise MeasurementError("a spacing is missing, so the largest spacing error is unknown")
+    return float(np.max(np.abs(spacings - nominal)))
+
+
 def pulses_reach_rails(time, phase, vdd, start, end):
     """True when every pulse that starts in [start, end) reaches within RAIL_SHARE of its rail before it ends."""
     trace, rises, falls = phase
@@ -231,6 +239,7 @@ def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
     figures["rotation_ok"] = int(all(report[0] for report in last))
     spacings = np.array([report[1] for report in last])
     figures["spacing_deg"] = [worst(spacings[:, index], NOMINAL_DEG) for index in range(PHASES)]
+    figures["spacing_error_deg"] = largest_error(figures["spacing_deg"])
     figures["spacing01_deg"] = float(np.mean(spacings[:, 0]))
     periods = np.array([report[2] for report in last])
     figures["fout_mhz"] = float(1e-6 / np.mean(periods))

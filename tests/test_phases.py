@@ -52,6 +52,11 @@ def test_skew_shows_in_the_right_spacings_with_sign():
     assert spacing[0] == pytest.approx(45.0, abs=1e-4)
 
 
+def test_largest_spacing_error_known_answer():
+    assert measure("good.txt")["spacing_error_deg"] == pytest.approx(0.0, abs=1e-4)
+    assert measure("skewed.txt")["spacing_error_deg"] == pytest.approx(2.0, abs=1e-4)
+
+
 def test_good_case_has_no_stray_edges():
     assert measure("good.txt")["stray_edges"] == 0
 
@@ -121,6 +126,20 @@ def test_worst_pick_in_both_orders():
     assert phases.worst([46.5, 43.0], 45.0) == 43.0
 
 
+def test_largest_error_pick_in_both_orders():
+    assert phases.largest_error([45.0, 47.6, 44.0, 45.0]) == pytest.approx(2.6)
+    assert phases.largest_error([45.0, 44.0, 47.6, 45.0]) == pytest.approx(2.6)
+    assert phases.largest_error([42.1, 46.0, 45.0]) == pytest.approx(2.9)
+    assert phases.largest_error([46.0, 45.0, 42.1]) == pytest.approx(2.9)
+
+
+def test_largest_error_refuses_a_missing_spacing():
+    with pytest.raises(phases.MeasurementError, match="missing"):
+        phases.largest_error([45.0, np.nan, 45.0])
+    with pytest.raises(phases.MeasurementError, match="missing"):
+        phases.largest_error([])
+
+
 def test_rising_crossings_interpolate():
     time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     value = np.array([0.0, 2.0, 0.0, 0.0, 4.0])
@@ -157,5 +176,5 @@ def test_command_prints_each_figure():
     assert done.returncode == 0
     names = [line.split(" = ")[0] for line in done.stdout.splitlines()]
     assert names.count("spacing_deg") == 8
-    for name in ("rotation_ok", "spacing01_deg", "fout_mhz", "stray_edges", "startup_us", "idd_ua", "bias_settle_us"):
+    for name in ("rotation_ok", "spacing_error_deg", "spacing01_deg", "fout_mhz", "stray_edges", "startup_us", "idd_ua", "bias_settle_us"):
         assert names.count(name) == 1
