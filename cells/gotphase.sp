@@ -2,12 +2,14 @@
 
 * Oscillator
 * Estimated wire loads sit on every net between blocks, equal on rotated twins.
+* The PMOS gate lines VBT and VBP run beside VDD, because their capacitance
+* to VSS turns supply ripple into gate-source ripple.
 .subckt gp_oscillator VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBP VBL RDY O0P O0N O1P O1N O2P O2N O3P O3N
 xbias VDD VSS IREF EN TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ENB VBT VBP ISW gp_bias
 xreplica VDD VSS VBT VBP ISW ENB VBL VW RDY VREP VREP gp_replica_bias
 xring VDD VSS VBT VBL VW RDY O0P O0N O1P O1N O2P O2N O3P O3N gp_ring
-cvbt VBT VSS 20f
-cvbp VBP VSS 20f
+cvbt VBT VDD 20f
+cvbp VBP VDD 20f
 cisw ISW VSS 5f
 crdy RDY VSS 5f
 cenb ENB VSS 10f
