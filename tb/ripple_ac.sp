@@ -84,10 +84,14 @@ foreach fpoint 100e3 300e3 1e6 1.3e6 3e6 10e6
   echo "transfer at $fpoint Hz: vbt $&vbt_line_at gs $&vbt_gs_at, vbp $&vbp_line_at gs $&vbp_gs_at, vref $&vref_line_at gs $&vref_gs_at, vw $&vw_line_at gs $&vw_gs_at, vbl $&vbl_line_at gs $&vbl_gs_at"
 end
 
+* Weight VBL by the PH0 period, which averages the ring's frequency over 250 ns
+let span = pi * f * 250n
+let vbl_period = vbl_line * abs(sin(span) / span)
+
 * Find the worst frequency of each node from 0.3 to 3 MHz
 * A PMOS gate line counts by its gate-source ripple, the others by the line.
 let band = (f >= 0.3e6) & (f <= 3e6)
-foreach node vbt_gs vbp_gs vref_line vw_line vbl_line vbt_line vbp_line vref_gs vw_gs vbl_gs
+foreach node vbt_gs vbp_gs vref_line vw_line vbl_line vbl_period vbt_line vbp_line vref_gs vw_gs vbl_gs
   let inband = $node * band
   let peak = vecmax(inband)
   let index = 0
