@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet
+.PHONY: test unit signoff sim blocks crossed ripple cases loadstudy clean layout picture tables plots datasheet
 
 test: unit signoff
 
@@ -68,6 +68,16 @@ crossed: layout
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_TRIM))) --out build/crossed/trim || status=1; \
 	exit $$status
 
+# Run the supply ripple bench at ss_n40C_1v62 over the ripple frequency, outside CI
+RIPPLE_MHZ := 0.3 0.5 1 1.3 2.24 3
+RIPPLE_JOBS ?= 2
+ripple: layout
+	@status=0; \
+	signoff sim signoff/gotphase.toml supply_ripple --corner ss_n40C_1v62 --samples 0 -j $(RIPPLE_JOBS) \
+	--at ripple_mhz=$(subst $(space),$(comma),$(RIPPLE_MHZ)) --out build/ripple || status=1; \
+	python3 -m gotphase.ripple --table build/ripple/spec/supply_ripple || status=1; \
+	exit $$status
+
 # Run the model at every corner and write the search bench's f(code) tables
 tables: layout
 	signoff sim signoff/gotphase.toml model --samples 0 -j 4 --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tables
@@ -99,7 +109,7 @@ datasheet:
 
 # Write the synthetic waveforms and f(code) tables of the tests
 cases:
-	cd tests/cases && python3 make_cases.py && python3 fll_cases.py
+	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 ripple_cases.py
 
 clean:
 	rm -rf build
