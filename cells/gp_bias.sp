@@ -147,7 +147,9 @@ xmvff VDD NVS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 
 * sink the tail current from the VBT diode with NMOS units on GN
 * The units are the IREF diode's own, so ITAIL is (44 + code) / 100 of IREF at
-* every corner. Their sources are switched, so every unit keeps the same drop.
+* every corner. Each bit unit is four devices, two in series twice over, for
+* the matching of the code steps. The sources are switched, so every unit keeps
+* the same drop.
 xmbases SB ENI VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ 0.5 um of switch per unit
 xmbase0 NB GN SB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbase1 NB GN SB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -201,7 +203,10 @@ xmt0n TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmu0p TS0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu0n TS0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms0 S0 TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb0u0 N0 GN S0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb0u0a N0 GN M0a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four unit devices in two series pairs, twice the area of a base unit each way
+xmb0u0b M0a0 GN S0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb0u0c N0 GN M0c0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb0u0d M0c0 GN S0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb0c VBT IREF N0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * switch bit 1 at the unit sources
@@ -210,8 +215,14 @@ xmt1n TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmu1p TS1 TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu1n TS1 TB1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms1 S1 TS1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb1u0 N1 GN S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb1u1 N1 GN S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u0a N1 GN M1a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u0b M1a0 GN S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u0c N1 GN M1c0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u0d M1c0 GN S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u1a N1 GN M1a1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u1b M1a1 GN S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u1c N1 GN M1c1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb1u1d M1c1 GN S1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb1c VBT IREF N1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch bit 2 at the unit sources
@@ -220,10 +231,22 @@ xmt2n TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmu2p TS2 TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu2n TS2 TB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms2 S2 TS2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb2u0 N2 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb2u1 N2 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb2u2 N2 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb2u3 N2 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u0a N2 GN M2a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u0b M2a0 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u0c N2 GN M2c0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u0d M2c0 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u1a N2 GN M2a1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u1b M2a1 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u1c N2 GN M2c1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u1d M2c1 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u2a N2 GN M2a2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u2b M2a2 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u2c N2 GN M2c2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u2d M2c2 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u3a N2 GN M2a3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u3b M2a3 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u3c N2 GN M2c3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb2u3d M2c3 GN S2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb2c VBT IREF N2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch bit 3 at the unit sources
@@ -232,14 +255,38 @@ xmt3n TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmu3p TS3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu3n TS3 TB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms3 S3 TS3 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb3u0 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u1 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u2 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u3 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u4 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u5 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u6 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb3u7 N3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u0a N3 GN M3a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u0b M3a0 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u0c N3 GN M3c0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u0d M3c0 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u1a N3 GN M3a1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u1b M3a1 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u1c N3 GN M3c1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u1d M3c1 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u2a N3 GN M3a2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u2b M3a2 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u2c N3 GN M3c2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u2d M3c2 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u3a N3 GN M3a3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u3b M3a3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u3c N3 GN M3c3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u3d M3c3 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u4a N3 GN M3a4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u4b M3a4 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u4c N3 GN M3c4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u4d M3c4 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u5a N3 GN M3a5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u5b M3a5 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u5c N3 GN M3c5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u5d M3c5 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u6a N3 GN M3a6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u6b M3a6 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u6c N3 GN M3c6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u6d M3c6 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u7a N3 GN M3a7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u7b M3a7 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u7c N3 GN M3c7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb3u7d M3c7 GN S3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb3c VBT IREF N3 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch bit 4 at the unit sources
@@ -248,22 +295,70 @@ xmt4n TB4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmu4p TS4 TB4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu4n TS4 TB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms4 S4 TS4 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmb4u0 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u1 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u2 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u3 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u4 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u5 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u6 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u7 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u8 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u9 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u10 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u11 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u12 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u13 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u14 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb4u15 N4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u0a N4 GN M4a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u0b M4a0 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u0c N4 GN M4c0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u0d M4c0 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u1a N4 GN M4a1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u1b M4a1 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u1c N4 GN M4c1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u1d M4c1 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u2a N4 GN M4a2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u2b M4a2 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u2c N4 GN M4c2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u2d M4c2 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u3a N4 GN M4a3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u3b M4a3 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u3c N4 GN M4c3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u3d M4c3 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u4a N4 GN M4a4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u4b M4a4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u4c N4 GN M4c4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u4d M4c4 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u5a N4 GN M4a5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u5b M4a5 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u5c N4 GN M4c5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u5d M4c5 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u6a N4 GN M4a6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u6b M4a6 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u6c N4 GN M4c6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u6d M4c6 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u7a N4 GN M4a7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u7b M4a7 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u7c N4 GN M4c7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u7d M4c7 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u8a N4 GN M4a8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u8b M4a8 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u8c N4 GN M4c8 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u8d M4c8 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u9a N4 GN M4a9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u9b M4a9 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u9c N4 GN M4c9 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u9d M4c9 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u10a N4 GN M4a10 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u10b M4a10 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u10c N4 GN M4c10 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u10d M4c10 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u11a N4 GN M4a11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u11b M4a11 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u11c N4 GN M4c11 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u11d M4c11 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u12a N4 GN M4a12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u12b M4a12 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u12c N4 GN M4c12 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u12d M4c12 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u13a N4 GN M4a13 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u13b M4a13 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u13c N4 GN M4c13 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u13d M4c13 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u14a N4 GN M4a14 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u14b M4a14 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u14c N4 GN M4c14 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u14d M4c14 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u15a N4 GN M4a15 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u15b M4a15 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u15c N4 GN M4c15 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmb4u15d M4c15 GN S4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb4c VBT IREF N4 VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * take the tail current from VDD
