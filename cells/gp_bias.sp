@@ -13,7 +13,7 @@ xmenin ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xmshunt IREF ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pin near VSS while disabled
 xrref IREF GN VSS sky130_fd_pr__res_high_po w=0.35 l=15 $ about 0.16 V of unit drain headroom
 xmrefc GN IREF NREF VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide cascode, low VGS for headroom
-xmref0 NREF GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 100 nA unit, weak inversion for headroom; every copy of IREF uses it
+xmref0 NREF GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 100 nA unit in weak inversion, the unit of every IREF copy
 xmref1 NREF GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmref2 NREF GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmref3 NREF GN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -203,7 +203,7 @@ xmt0n TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmu0p TS0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu0n TS0 TB0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xms0 S0 TS0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmb0u0a N0 GN M0a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four unit devices in two series pairs, twice the area of a base unit each way
+xmb0u0a N0 GN M0a0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two series pairs of unit devices, four times the area of a base unit
 xmb0u0b M0a0 GN S0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb0u0c N0 GN M0c0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmb0u0d M0c0 GN S0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
