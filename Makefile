@@ -11,7 +11,7 @@ VENV := build/venv
 SYSTEM_PYTHON := $(shell command -v python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet venv mismatch studies
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet venv mismatch studies ripple
 
 test: unit signoff
 
@@ -97,6 +97,16 @@ STUDY := signoff/study/gotphase_study.toml
 studies: layout venv
 	signoff sim $(STUDY) d2s_offset d2s_spacing ck_spacing wellstudy --corner tt_027C_1v80 --samples 0 -j 4 --out build/studies
 
+# Run the supply ripple bench at ss_n40C_1v62 over the ripple frequency, outside CI
+RIPPLE_MHZ := 0.3 0.5 1 1.3 2.24 3
+RIPPLE_JOBS ?= 2
+ripple: layout venv
+	@status=0; \
+	signoff sim signoff/gotphase.toml supply_ripple --corner ss_n40C_1v62 --samples 0 -j $(RIPPLE_JOBS) \
+	--at ripple_mhz=$(subst $(space),$(comma),$(RIPPLE_MHZ)) --out build/ripple || status=1; \
+	python3 -m gotphase.ripple --table build/ripple/spec/supply_ripple || status=1; \
+	exit $$status
+
 # Run the model at every corner and write the search bench's f(code) tables
 tables: layout venv
 	signoff sim signoff/gotphase.toml model --samples 0 -j 4 --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tables
@@ -128,7 +138,7 @@ datasheet: venv
 
 # Write the synthetic waveforms and f(code) tables of the tests
 cases: venv
-	cd tests/cases && python3 make_cases.py && python3 fll_cases.py
+	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 ripple_cases.py
 
 clean:
 	rm -rf build
