@@ -186,14 +186,17 @@ CTAT output mirror in triode
    saturation voltage of 0.17 V. A wide, short cascode (w=16 l=0.15) fixed
    it.
 
-Trim step with mismatch
+Trim step with mismatch (PMOS DAC)
    Units of w=1 l=2 had a mismatch sigma of 6.4%, and steps reached 2.94%.
    Narrow, long lvt units (w=0.5 l=8) brought the worst step in nine
-   fixed-seed samples to 2.47%.
+   fixed-seed samples to 2.47%. The PMOS DAC was later replaced by NMOS
+   units (Supply current below).
 
-Bit switches
-   With lvt units the gate line sits at 1.1 to 1.4 V, which an NMOS pass gate
-   can't pass. The bits are switched at the unit sources by PMOS switches.
+Bit switches (PMOS DAC)
+   With lvt units the gate line sat at 1.1 to 1.4 V, which an NMOS pass gate
+   can't pass, so the bits were switched at the unit sources by PMOS
+   switches. The NMOS DAC switches its units' sources with NMOS switches,
+   each driven through two inverters from its TRIM pin.
 
 Converters
 ~~~~~~~~~~
