@@ -6,7 +6,7 @@ comma := ,
 space := $(subst ,, )
 SIM_DIR := build/sim
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet split
 
 test: unit signoff
 
@@ -67,6 +67,14 @@ crossed: layout
 	signoff sim $(CROSSED) trim --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_TRIM))) --out build/crossed/trim || status=1; \
 	exit $$status
+
+# Split the spacing of 30 fixed-seed samples into ring, converter and latch-and-buffer parts
+SPLIT_CORNERS := tt_027C_1v80 ss_n40C_1v62
+SPLIT_DIR := build/split
+split: layout
+	signoff sim signoff/study/gotphase_study.toml split --corner $(subst $(space),$(comma),$(SPLIT_CORNERS)) \
+	--samples 30 -j 3 --out $(SPLIT_DIR)
+	python3 -m gotphase.split --summary $(SPLIT_DIR) --samples 30
 
 # Run the model at every corner and write the search bench's f(code) tables
 tables: layout
