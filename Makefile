@@ -105,9 +105,9 @@ datasheet:
 	@$(MAKE) --no-print-directory plots
 	python3 -m gotphase.datasheet $(RUN) --name "$(RUNNAME)" --out doc/results.rst $(if $(TABLES),--tables $(TABLES) --tables-name "$(TABLESNAME)")
 
-# Write the synthetic waveforms and f(code) tables of the tests
+# Write the synthetic waveforms, timing chains and f(code) tables of the tests
 cases:
-	cd tests/cases && python3 make_cases.py && python3 fll_cases.py
+	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 split_cases.py
 
 clean:
 	rm -rf build

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gotphase.phases import (MEASURED_CYCLES, NOMINAL_DEG, PHASES, MeasurementError, cycle_report, falling_crossings,
-                             phase_column, read_table, rising_crossings)
+from gotphase.phases import (MEASURED_CYCLES, NOMINAL_DEG, PHASES, SPACING_TOLERANCE_DEG, MeasurementError, cycle_report,
+                             falling_crossings, phase_column, read_table, rising_crossings)
 
 PARTS = ("ring", "converter", "latch_buffer")
 
@@ -25,6 +25,7 @@ LATCH_OUTPUTS = ("q0", "q1", "q2", "q3", "qb0", "qb1", "qb2", "qb3")
 LINK_SHARE = 1 / 8
 
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 
 def last_before(edges, moment, longest, what):
@@ -150,81 +151,89 @@ def read_figures(path):
     return figures
 
 
-def sample_logs(folder, bench):
-    """Log of each sample of a bench's runs at one corner, keyed by sample number."""
+def sample_folders(folder, bench):
+    """Post log of every sample folder of a bench, keyed by corner and then by sample number."""
     found = {}
-    for log in sorted(Path(folder).glob(f"spec/{bench}/*/*/post.log")) + sorted(Path(folder).glob(f"spec/{bench}/*/post.log")):
-        number = re.search(r"(\d+)$", log.parent.name)
-        if number:
-            found[int(number.group(1))] = log
+    for path in sorted(Path(folder).glob(f"spec/{bench}/*_sample_*")):
+        match = SAMPLE.match(path.name)
+        if match and path.is_dir():
+            found.setdefault(match.group(1), {})[int(match.group(2))] = path / "post.log"
     return found
 
 
-def corner_samples(folder, bench, names):
-    """Figures named of every sample, with the samples that lack one."""
-    samples, missing = {}, []
-    for number, log in sorted(sample_logs(folder, bench).items()):
-        figures = read_figures(log)
-        if all(name in figures for name in names):
-            samples[number] = figures
-        else:
-            missing.append(number)
-    return samples, missing
+def check_count(corner, runs, expected):
+    """Number of samples missing against the count asked for, with a line that names them."""
+    if expected and len(runs) != expected:
+        print(f"  {corner}: {len(runs)} sample folders, not {expected}")
+        return abs(expected - len(runs))
+    return 0
 
 
-def summarize(samples, names):
-    """Sigma of each figure and the covariances between the parts, over the samples."""
-    data = np.array([[figures[name] for name in names] for figures in samples.values()])
-    return data.std(axis=0, ddof=1), np.cov(data, rowvar=False, ddof=1)
-
-
-def summary(folders, bench, expected):
-    """Print the split table of each folder, and return the number of samples without figures."""
+def summary(folder, expected, each=False):
+    """Print the split table of each corner, and return the number of samples without figures."""
     names = ["spacing01_deg"] + [f"{name}01_deg" for name in PARTS]
+    corners = sample_folders(folder, "split")
+    if not corners:
+        print(f"{folder}: no samples of the split bench")
+        return 1
     failures = 0
-    for folder in folders:
-        samples, missing = corner_samples(folder, bench, names)
-        print(f"{folder}: {len(samples)} samples with figures")
+    for corner, runs in corners.items():
+        samples, missing = {}, []
+        for number, log in sorted(runs.items()):
+            figures = read_figures(log) if log.exists() else {}
+            if all(name in figures for name in names + ["worst_spacing_deg"]):
+                samples[number] = figures
+            else:
+                missing.append(number)
+        print(f"{corner}: {len(samples)} samples split, from {folder}")
         if missing:
             print(f"  samples without figures: {', '.join(str(number) for number in missing)}")
-        failures += len(missing)
-        if expected and len(samples) + len(missing) != expected:
-            print(f"  {len(samples) + len(missing)} samples found, not {expected}")
-            failures += abs(expected - len(samples) - len(missing))
+        failures += len(missing) + check_count(corner, runs, expected)
         if len(samples) < 2:
             print("  too few samples for a sigma")
             failures += 1
             continue
-        sigma, covariance = summarize(samples, names)
-        print("  | Figure | Mean | Sigma |")
+
+        # Sigma of the spacing and its parts, and the covariances between the parts
+        data = np.array([[figures[name] for name in names] for figures in samples.values()])
+        if each:
+            print("  sample " + " ".join(f"{name:>18}" for name in names) + "  worst_spacing_deg")
+            for number, row in zip(samples, data):
+                print(f"  {number:6d} " + " ".join(f"{value:18.4f}" for value in row) + f"  {samples[number]['worst_spacing_deg']:.4f}")
+        sigma = data.std(axis=0, ddof=1)
+        covariance = np.cov(data[:, 1:], rowvar=False, ddof=1)
+        print("  | Figure | Mean (deg) | Sigma (deg) |")
         print("  |---|---|---|")
         for index, name in enumerate(names):
-            mean = np.mean([figures[name] for figures in samples.values()])
-            print(f"  | {name} | {mean:.4f} | {sigma[index]:.4f} |")
+            print(f"  | {name} | {data[:, index].mean():.4f} | {sigma[index]:.4f} |")
         print("  | Covariance (deg2) | ring | converter | latch_buffer |")
         print("  |---|---|---|---|")
-        for row, name in enumerate(PARTS, start=1):
-            print(f"  | {name} | " + " | ".join(f"{covariance[row, column]:.4f}" for column in range(1, 4)) + " |")
-        rebuilt = np.sqrt(covariance[1:, 1:].sum())
-        print(f"  sigma rebuilt from the parts: {rebuilt:.4f} deg")
+        for row, name in enumerate(PARTS):
+            print(f"  | {name} | " + " | ".join(f"{covariance[row, column]:.4f}" for column in range(3)) + " |")
+        print(f"  sigma rebuilt from the covariances: {np.sqrt(covariance.sum()):.4f} deg")
 
-        # Spacing errors of every pair of every sample
-        worst = [figures["worst_spacing_deg"] for figures in samples.values() if "worst_spacing_deg" in figures]
-        if worst:
-            errors = np.abs(np.array(worst) - NOMINAL_DEG)
-            print(f"  worst spacing error {errors.max():.3f} deg, {int(np.sum(errors > 2.5))} of {len(worst)} samples outside 42.5 to 47.5")
+        # Worst pair of every sample
+        worst = np.array([figures["worst_spacing_deg"] for figures in samples.values()])
+        errors = np.abs(worst - NOMINAL_DEG)
+        numbers = list(samples)
+        print(f"  worst spacing error {errors.max():.3f} deg (sample {numbers[int(np.argmax(errors))]}),"
+              f" {int(np.sum(errors > SPACING_TOLERANCE_DEG))} of {len(errors)} samples outside"
+              f" {NOMINAL_DEG - SPACING_TOLERANCE_DEG} to {NOMINAL_DEG + SPACING_TOLERANCE_DEG}")
     return failures
 
 
-def row_summary(folders, expected):
-    """Sigma of PH0 to PH1 and the worst spacing error of a phases run folder."""
+def row_summary(folder, expected):
+    """Sigma of PH0 to PH1 and the worst spacing error of each corner of a phases run folder."""
+    corners = sample_folders(folder, "phases")
+    if not corners:
+        print(f"{folder}: no samples of the phases bench")
+        return 1
     failures = 0
-    for folder in folders:
-        logs = sample_logs(folder, "phases")
-        spacing, worst, missing = [], [], []
-        for number, log in sorted(logs.items()):
-            lines = [FIGURE.match(line.strip()) for line in Path(log).read_text().splitlines()]
-            values = [(match.group(1), float(match.group(2))) for match in lines if match]
+    for corner, runs in corners.items():
+        spacing, worst, numbers, missing = [], [], [], []
+        for number, log in sorted(runs.items()):
+            lines = log.read_text().splitlines() if log.exists() else []
+            values = [(match.group(1), float(match.group(2))) for match in map(FIGURE.match, map(str.strip, lines)) if match]
             pairs = [value for name, value in values if name == "spacing_deg"]
             first = [value for name, value in values if name == "spacing01_deg"]
             if len(pairs) != PHASES or len(first) != 1:
@@ -232,21 +241,20 @@ def row_summary(folders, expected):
                 continue
             spacing.append(first[0])
             worst.append(max(abs(value - NOMINAL_DEG) for value in pairs))
-        print(f"{folder}: {len(spacing)} samples with figures")
+            numbers.append(number)
+        print(f"{corner}: {len(spacing)} samples measured, from {folder}")
         if missing:
             print(f"  samples without figures: {', '.join(str(number) for number in missing)}")
-        failures += len(missing)
-        if expected and len(logs) != expected:
-            print(f"  {len(logs)} samples found, not {expected}")
-            failures += abs(expected - len(logs))
+        failures += len(missing) + check_count(corner, runs, expected)
         if len(spacing) < 2:
             print("  too few samples for a sigma")
             failures += 1
             continue
         errors = np.array(worst)
         print(f"  sigma of spacing01_deg {np.std(spacing, ddof=1):.4f} deg, mean {np.mean(spacing):.4f} deg")
-        print(f"  worst spacing error {errors.max():.3f} deg (sample {sorted(logs)[int(np.argmax(errors))]}),"
-              f" {int(np.sum(errors > 2.5))} of {len(errors)} samples outside 42.5 to 47.5")
+        print(f"  worst spacing error {errors.max():.3f} deg (sample {numbers[int(np.argmax(errors))]}),"
+              f" {int(np.sum(errors > SPACING_TOLERANCE_DEG))} of {len(errors)} samples outside"
+              f" {NOMINAL_DEG - SPACING_TOLERANCE_DEG} to {NOMINAL_DEG + SPACING_TOLERANCE_DEG}")
     return failures
 
 
@@ -254,13 +262,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gotphase.split",
                                      description="Split the phase spacing into ring, converter and latch-and-buffer parts.")
     parser.add_argument("--data", default="split.txt", help="wrdata file, relative to $SIGNOFF_DIR if set")
-    parser.add_argument("--summary", nargs="+", metavar="FOLDER", help="print the split table of each run folder")
-    parser.add_argument("--rows", nargs="+", metavar="FOLDER", help="print the spacing sigma of each phases run folder")
-    parser.add_argument("--samples", type=int, default=0, help="number of samples each folder must hold")
+    parser.add_argument("--summary", metavar="FOLDER", help="print the split table of each corner of a split run folder")
+    parser.add_argument("--rows", metavar="FOLDER", help="print the spacing sigma of each corner of a phases run folder")
+    parser.add_argument("--samples", type=int, default=0, help="number of samples each corner must hold")
+    parser.add_argument("--each", action="store_true", help="list the split of every sample as well")
     args = parser.parse_args(argv)
 
     if args.summary or args.rows:
-        failures = summary(args.summary, "split", args.samples) if args.summary else 0
+        failures = summary(args.summary, args.samples, args.each) if args.summary else 0
         failures += row_summary(args.rows, args.samples) if args.rows else 0
         if failures:
             print(f"split: {failures} samples without figures", file=sys.stderr)
