@@ -118,6 +118,8 @@ def measure(table):
     periods = [cycle[2] for cycle in cycles]
 
     figures = {"spacing01_deg": float(spacing[0])}
+    every = np.array([cycle[0] for cycle in cycles])
+    figures["spacing_error_deg"] = float(np.max(np.abs(every - NOMINAL_DEG)))
     for name, values in parts.items():
         figures[f"{name}01_deg"] = float(values[0])
     worst = int(np.argmax(np.abs(spacing - NOMINAL_DEG)))
@@ -181,7 +183,7 @@ def summary(folder, expected, each=False):
         samples, missing = {}, []
         for number, log in sorted(runs.items()):
             figures = read_figures(log) if log.exists() else {}
-            if all(name in figures for name in names + ["worst_spacing_deg"]):
+            if all(name in figures for name in names + ["spacing_error_deg"]):
                 samples[number] = figures
             else:
                 missing.append(number)
@@ -212,9 +214,8 @@ def summary(folder, expected, each=False):
             print(f"  | {name} | " + " | ".join(f"{covariance[row, column]:.4f}" for column in range(3)) + " |")
         print(f"  sigma rebuilt from the covariances: {np.sqrt(covariance.sum()):.4f} deg")
 
-        # Worst pair of every sample
-        worst = np.array([figures["worst_spacing_deg"] for figures in samples.values()])
-        errors = np.abs(worst - NOMINAL_DEG)
+        # Worst spacing of every cycle of every sample
+        errors = np.array([figures["spacing_error_deg"] for figures in samples.values()])
         numbers = list(samples)
         print(f"  worst spacing error {errors.max():.3f} deg (sample {numbers[int(np.argmax(errors))]}),"
               f" {int(np.sum(errors > SPACING_TOLERANCE_DEG))} of {len(errors)} samples outside"

@@ -65,6 +65,7 @@ def test_worst_pair_is_found_and_split():
     assert figures["worst_ring_deg"] == pytest.approx(46.0, abs=1e-4)
     assert figures["worst_converter_deg"] == pytest.approx(-0.5, abs=1e-4)
     assert figures["worst_latch_buffer_deg"] == pytest.approx(1.5, abs=1e-4)
+    assert figures["spacing_error_deg"] == pytest.approx(2.0, abs=1e-4)
     assert measure("split_converter_first.txt")["worst_pair"] == 0
 
 
@@ -111,7 +112,7 @@ def write_run(folder, corner, rows):
         ring, converter, latch_buffer = row
         lines = [f"spacing01_deg = {ring + converter + latch_buffer}", f"ring01_deg = {ring}",
                  f"converter01_deg = {converter}", f"latch_buffer01_deg = {latch_buffer}",
-                 f"worst_spacing_deg = {ring + converter + latch_buffer}"]
+                 f"spacing_error_deg = {abs(ring + converter + latch_buffer - 45)}"]
         (sample / "post.log").write_text("splitting split.txt\n" + "\n".join(lines) + "\n")
 
 
