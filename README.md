@@ -81,6 +81,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 | `bash flow/run.sh` | takes gp_fll through the kit's stock OpenROAD flow into build/flow and prints its route violations and slacks |
 | `python3 -m gotphase.fll FOLDER` | runs the search bench and the reset test of gp_fll in Icarus |
 | `make loadstudy` | runs the study of the ring's load over temperature, codes and corners (about 15 minutes) |
+| `make split` | runs the split bench (the phases bench with the ring crossings, clocks and latch outputs probed) on 30 fixed seeds at tt_027C_1v80 and ss_n40C_1v62 into build/split, and prints the sigma of the PH0 to PH1 spacing, of its ring, converter and latch-and-buffer parts and their covariances at each corner (about 40 minutes) |
 
 ## Files
 
