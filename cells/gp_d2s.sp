@@ -15,10 +15,10 @@ xinp pair INP tail VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12
 xinn diode INN tail VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 12 um2, a larger pair slows the ring
 
 * Mirror load, degenerated. About 0.15 V across each resistor cuts the
-* mirror's share of the delay mismatch to a fifth, and lifts the diode to
-* about 0.9 V, which still leaves the pair 0.36 V at ss_n40C_1v62.
-xdiode diode diode sdiode VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate keeps the mirror fast
-xmirror pair diode smirror VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate keeps the mirror fast
+* mirror's share of the delay mismatch to about a quarter. The diode then
+* sits near 0.9 V, which still leaves the pair 0.36 V at ss_n40C_1v62.
+xdiode diode diode sdiode VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2, smaller matches worse at tt
+xmirror pair diode smirror VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 um2, smaller matches worse at tt
 xrdiode sdiode VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 93 kOhm
 xrmirror smirror VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ about 93 kOhm
 
@@ -28,11 +28,11 @@ xholdn hold RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 
 * Output NOR on the pair node, held low until RDY. It drives the latch ring's
 * CK track (about 60 fF) straight from the pair node, so the CK edge stays a
-* few nanoseconds long and its current follows the pair node smoothly. A
-* sharper edge after an extra gain stage is placed by the simulator to the
-* nearest 1 ns step of the phases testbench.
+* few nanoseconds long and its current follows the pair node smoothly. Do not
+* add a gain stage: a sharper edge is only timed to the nearest 1 ns step of
+* the phases testbench.
 xenable gate hold VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, adds little to the stack
-xpullup CK pair gate VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4.3 ns CK rise at tt, threshold sigma 6.4 mV
+xpullup CK pair gate VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 4.7 ns CK rise at tt, threshold sigma 6.4 mV
 xpulldown CK pair VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ against the PMOS, threshold about 0.6 V
 xhold CK hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds CK low
 
