@@ -11,7 +11,7 @@ VENV := build/venv
 SYSTEM_PYTHON := $(shell command -v python3)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet venv mismatch studies ripple
+.PHONY: test unit signoff sim blocks crossed cases loadstudy clean layout picture tables plots datasheet venv mismatch studies ripple split
 
 test: unit signoff
 
@@ -107,6 +107,14 @@ ripple: layout venv
 	python3 -m gotphase.ripple --table build/ripple/spec/supply_ripple || status=1; \
 	exit $$status
 
+# Split the spacing of 30 fixed-seed samples into ring, converter and latch-and-buffer parts
+SPLIT_CORNERS := tt_027C_1v80 ss_n40C_1v62
+SPLIT_DIR := build/split
+split: layout venv
+	signoff sim signoff/study/gotphase_study.toml split --corner $(subst $(space),$(comma),$(SPLIT_CORNERS)) \
+	--samples 30 -j 3 --out $(SPLIT_DIR)
+	python3 -m gotphase.split --summary $(SPLIT_DIR) --samples 30
+
 # Run the model at every corner and write the search bench's f(code) tables
 tables: layout venv
 	signoff sim signoff/gotphase.toml model --samples 0 -j 4 --corner $(subst $(space),$(comma),$(CORNERS)) --out build/tables
@@ -136,9 +144,9 @@ datasheet: venv
 	@$(MAKE) --no-print-directory plots
 	python3 -m gotphase.datasheet $(RUN) --name "$(RUNNAME)" --out doc/results.rst $(if $(TABLES),--tables $(TABLES) --tables-name "$(TABLESNAME)")
 
-# Write the synthetic waveforms and f(code) tables of the tests
+# Write the synthetic waveforms, timing chains and f(code) tables of the tests
 cases: venv
-	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 ripple_cases.py
+	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 ripple_cases.py && python3 split_cases.py
 
 clean:
 	rm -rf build
