@@ -198,6 +198,38 @@ Bit switches (PMOS DAC)
    switches. The NMOS DAC switches its units' sources with NMOS switches,
    each driven through two inverters from its TRIM pin.
 
+Supply ripple on the tail gate line
+   Supply ripple drove a current through VBT's capacitance to VSS (about
+   0.18 pF of tracks and gates in the ring and replica), which the 6 uA
+   diode turned into gate-source ripple of 0.029 V/V at 1.3 MHz (tt,
+   extracted core, ``signoff sim signoff/study/gotphase_study.toml
+   ripple_ac``). The tail current moved 27%/V, against 3.7%/V static. A
+   bypass to VDD would have needed about 20 pF for a factor of three at
+   1.3 MHz. A PMOS capacitor (w=7 l=4) from VDD into the DAC's base cascode
+   source now draws the same current out of the sink, and one of w=4 l=4 does
+   so for VBP. The wire estimates of both lines sit to VDD. VBT's gate-source
+   ripple is 0.005 at tt and 0.011 at ss_n40C_1v62.
+
+DAC units of another geometry
+   NMOS DAC units of w=0.5 l=5 on the w=4 l=4 IREF diode gave 4.73 to
+   6.95 uA at code 16 over the corners (bias bench). The IREF diode and
+   every copy of IREF are now built from the DAC's own unit (w=0.5 l=4.3).
+   The tail current is (44 + code) / 100 of IREF, within 0.9% of the PMOS
+   DAC at every corner.
+
+Trim step with NMOS units
+   Single-device bit units gave a worst step of 2.97% on 30 fixed seeds,
+   with 10 above 2.5% (bias bench). Each bit unit is now two series pairs of
+   the unit device, and the worst step is 2.40% with none above 2.5%.
+   Cascodes narrower than 0.5 um per unit starved the units' drains (the tail
+   current fell 6%).
+
+VBT diode at a quarter of the tail current
+   A 1:4 mirror would save about 4.5 uA, but it quadruples the line's
+   impedance, and the .ac of that variant put VBT's gate-source ripple back
+   at 0.020 (tt) and 0.040 (ss_n40C_1v62) at 1.3 MHz, no better than before
+   the cancellation. It was not taken.
+
 Converters
 ~~~~~~~~~~
 
@@ -244,18 +276,17 @@ Converter current loads the ring
    on the drawn core. D6 was reverted.
 
 Slow CK edge from the output NOR
-   The converter drives CK from a NOR whose pull-up (w=0.42 l=1 in series
-   with the enable device) is weak, to set the threshold near 0.6 V. CK
-   takes about 13 ns to swing and reaches VDD/2 about 12 ns after the input
-   crossing, although the pair node crosses the NOR threshold 3.5 ns after
-   it (a copy of d2s_spacing that saves the pair node, tt, schematic), so
-   every device behind the pair turns into timing error across that edge.
-   A trial set the threshold with a small NOR on the pair node followed by
-   two inverters, which drove CK with a 0.84 ns rising and a 0.25 ns falling
-   edge (a copy of the phases bench that saves the clocks, tt, extracted
-   core). It did not move the row's 30-seed figure (attempt 8 of the
-   spacing mismatch below) and was not adopted, so the cell keeps the single
-   NOR. The two notes below come from that trial.
+   The first-cut converter drove CK from a NOR whose pull-up (w=0.42 l=1 in
+   series with the enable device) was weak, to set the threshold near 0.6 V.
+   CK took about 13 ns to swing and reached VDD/2 about 12 ns after the input
+   crossing, although the pair node crossed the NOR threshold 3.5 ns after it
+   (a copy of d2s_spacing that saves the pair node, tt, schematic), so every
+   device behind the pair turned into timing error across that edge. A trial
+   set the threshold with a small NOR on the pair node followed by two
+   inverters (attempt 8 of the spacing mismatch below, not adopted), and the
+   two notes below come from it. The cell now keeps a single NOR with a
+   stronger pull-up (w=1.68 l=0.5) and pull-down (w=4 l=0.25), so CK rises
+   in 4.7 ns at tt (Attempts at missed limits, Spacing over mismatch).
 
 Pair node floating while disabled
    With a plain sense inverter on the pair node, the node floated while EN
@@ -273,6 +304,34 @@ Pair node pulled up while disabled
    settled cycles. A pull-down on the pair node would instead have pulsed
    CK0 and CK90 at RDY, because their pair nodes must rise after it. The
    trial kept the hold in the sense NOR, as the first cut does.
+
+Sharp clock edges at a 1 ns step
+   A converter with a small sense NOR and two inverters on CK moved its delay
+   by up to 0.5 ns from cycle to cycle in the phases bench. At nominal tt its
+   spacings spread from 44.43 to 45.99 degrees, against 44.95 to 45.01
+   degrees for the same cell at a 0.2 ns step. CK crossed from 0 to 0.97 V
+   inside one 1 ns step, because the simulator does not shorten the step for
+   a node this small. This is probably also why the trial of that output
+   stage left the row's figure unchanged. The output therefore stays a single
+   NOR on the pair node, whose current follows the pair node smoothly.
+
+Overlap of the opposite clock
+   With the degenerated mirror the opposite converter's CK falls 1.6 to
+   2.2 ns after CK rises at ss_n40C_1v62, where the first cut let it fall
+   7.3 ns before. A smaller mirror (w=0.7 l=1) restored a gap of 2.8 to
+   4.0 ns, but it raised the tt sigma to 0.579 degree and was reverted.
+
+Larger converter pair
+   A 24 um2 pair lowered the nominal tt frequency by 9.1%, and by 7.9% with a
+   cascode (gate on VSS) on the pair's drains. A cascode on the 12 um2 pair
+   raised it by 1.6%, but added its own mismatch and 4.5 ns of delay in a
+   study of one converter driven by the ring's own O0 waveform, so the pair
+   keeps its 12 um2.
+
+lvt pull-up in the output NOR
+   An lvt pull-up drew 1.2 to 3.3 uA more per converter at tt (study of one
+   converter), because the pair node's high level of about 1.3 V leaves it
+   on. The pull-up stays standard-Vt.
 
 Layout
 ~~~~~~
@@ -631,6 +690,70 @@ Spacing mismatch (spacing_sigma, limit 0.8 degree, stretch 0.4 degree)
    The converter's lvt pair of 12 um2 therefore has an offset sigma of
    4.4 mV, which over the ring's 21 mV/ns at the crossing is about 0.41
    degree, a floor for any lvt pair of that area.
+
+Spacing over mismatch (row spacing_mismatch, targets 0.5 and 0.55 degree)
+   The targets hold the PH0 to PH1 sigma over 30 fixed seeds to 0.5 degree
+   at tt_027C_1v80 and 0.55 degree at ss_n40C_1v62, with every spacing of
+   every seed inside 42.5 to 47.5 degrees. The split bench (``split`` in the
+   study configuration, ``make split``) is the phases testbench with the O0
+   and O2 ring crossings, the four clocks and the latch outputs saved. Its
+   post script times each PH rising edge back through its latch output and
+   clock to the crossing that started it, over the same four PH0 cycles as
+   the phases bench, and writes the spacing as a ring part (the O0 to O2
+   crossing interval), a converter part (the CK90 delay from its crossing
+   less the CK0 delay from its crossing) and a latch-and-buffer part (the
+   PH1 delay from CK90 less the PH0 delay from CK0), in output degrees, so
+   that the three add up to the spacing exactly. On every seed its spacing
+   equals spacing01_deg of the phases bench.
+
+   ===========================  ==========  ==========  ==========  ==========
+   Sigma over 30 seeds (deg)    tt, before  tt, after   ss, before  ss, after
+   ===========================  ==========  ==========  ==========  ==========
+   PH0 to PH1 spacing           0.658       0.427       0.980       0.638
+   ring part                    0.282       0.283       0.282       0.274
+   converter part               0.570       0.306       0.699       0.324
+   latch-and-buffer part        0.293       0.203       0.564       0.418
+   latch alone                  0.268       0.169       0.502       0.391
+   buffer alone                 0.113       0.112       0.230       0.215
+   largest spacing error        2.165       1.356       3.353       1.936
+   samples outside 42.5-47.5    0           0           4           0
+   ===========================  ==========  ==========  ==========  ==========
+
+   "Before" is ``make split`` on commit 859102a, "after" is ``signoff sim
+   signoff/study/gotphase_study.toml split --corner
+   tt_027C_1v80,ss_n40C_1v62 --samples 30 -j 3`` on commit fb4a6e9, both
+   on the extracted core with the other cells schematic. The covariances
+   between the parts are under 0.08 deg2, so the parts are close to
+   independent. Each converter took 11.65 ns from its crossing to CK with a
+   sigma of 0.34 ns at tt, and 16.1 ns with 0.44 ns at ss. A study of one
+   schematic converter driven by the ring's own O0 waveform, with each
+   device's threshold moved by 5 mV and the kit's matching constants, gave a
+   delay sigma of 184 ps from the pair, 170 ps from the mirror and 116 ps
+   from the NOR pull-up at tt (275 ps at ss, where the pull-up turns on near
+   its threshold while CK rises over 16 ns). It predicts a converter part
+   of 0.564 degree against the 0.570 measured.
+
+   1. The mirror degenerated by about 93 kOhm (res_high_po w=0.35 l=100) in
+      each source and the output NOR made stronger (pull-up w=1.68 l=0.5,
+      pull-down w=4 l=0.25), so CK rises in 4.7 ns at tt against 11.6 ns:
+      0.427 degree at tt and 0.638 degree at ss_n40C_1v62, largest errors
+      1.36 and 1.94 degrees, no sample outside (``signoff sim
+      signoff/gotphase.toml phases --samples 30`` on commits d5395d5 and
+      62f914d, which hold the devices of fb4a6e9, extracted core). Adopted.
+      At nominal the output moved +0.35, +2.6, -1.7 and +1.9% at
+      tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98, and the
+      macro's supply current fell by 1.4 uA at tt.
+   2. Attempt 1 with the mirror at w=0.7 l=1, so that each clock falls
+      before the next one rises: 0.579 degree at tt (commit f5f4151).
+      Reverted.
+
+   The tt target is met and the ss target is not. At ss_n40C_1v62 the latch
+   and buffer parts (0.39 and 0.22 degree) are now larger than the converter
+   part, and even an ideal converter would leave about 0.5 degree there.
+   Per seed they do not follow the first cut's values, so they depend on the
+   clock edges as well as on the latch ring's own devices: the latch's Q
+   rises through a minimum PMOS that charges about 81 fF of drawn track. The
+   stretch row (0.4 degree at tt) is not reached.
 
 Run time
 --------
