@@ -16,8 +16,8 @@ IDENTICAL = 1e-7
 
 
 def supply_control():
-    """Search at the reference point, then the same code at both supply ends."""
-    lines = [oscillator.search_control(), oscillator.measure_point("reference")]
+    """Search at the reference point, then the best code at both supply ends."""
+    lines = [oscillator.search_control()]
     for volts in SUPPLIES:
         lines += [f"alterparam vdd = {volts}", oscillator.measure_point(supply_label(volts))]
     return "\n".join(lines)
@@ -69,8 +69,9 @@ def main():
         # Trim at the reference point and sweep the supply in one session
         print("trimming at 27 C and 1.8 V, then sweeping the supply", file=sys.stderr)
         log = oscillator.run_ngspice(oscillator.oscillator_deck(header, netlist, supply_control()), folder, "supply")
-        found = {label: fout for label, _, fout in oscillator.points(log)}
-        code = oscillator.best_code(log)
+        searched = oscillator.points(log)
+        code, reference = oscillator.search_result(searched, log)
+        found = {label: fout for label, _, fout in searched}
 
         # Run each temperature in its own session, because .temp can't change after the circuit is read
         for degrees in TEMPERATURES:
@@ -81,12 +82,11 @@ def main():
             deck = oscillator.oscillator_deck(path, netlist, fixed_code_control(code, label))
             found.update({name: fout for name, _, fout in oscillator.points(oscillator.run_ngspice(deck, folder, label))})
 
-        needed = ["reference", *map(supply_label, SUPPLIES), *map(temperature_label, TEMPERATURES)]
+        needed = [*map(supply_label, SUPPLIES), *map(temperature_label, TEMPERATURES)]
         missing = [label for label in needed if label not in found]
         if missing:
             raise oscillator.RunError(f"the drift run has no point {missing[0]}")
-        reference = found["reference"]
-        check_moved(reference, {label: found[label] for label in needed[1:]})
+        check_moved(reference, {label: found[label] for label in needed})
     except oscillator.RunError as error:
         print(f"drift: error: {error}", file=sys.stderr)
         return 1

@@ -9,10 +9,18 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MHZ = 4.0
 
-# Measure after VBL has settled; enable rises at 0.1 us
+# Enable rises at 0.1 us
 ENABLE_AT = 0.1e-6
+
+# Start of the model's ring measurements, which stop at their own time
 MEASURE_FROM = 2.3e-6
-STOP = 3.0e-6
+
+# Window of a trim or drift point. The slowest bias found, ff at 125 C and
+# 1.8 V at code 8, moves VBL 0.52 mV between the two VBL windows below
+# against the 2 mV allowed, and trips that check only from about 1.65 us.
+# The stop leaves room for five ring crossings down to 3.125 MHz.
+POINT_FROM = 1.9e-6
+POINT_STOP = 2.7e-6
 
 # Transient step, the largest that moves the period by under 0.1% against half of it
 STEP = 1e-9
@@ -20,6 +28,14 @@ RING_PERIODS = 4
 
 # VBL may move at most this much between two windows of a measured point
 SETTLED_V = 2e-3
+
+# Search range and guard
+FIRST_CODE = 16
+LAST_CODE = 31
+MAX_POINTS = 8
+
+# Tail current in units of one code, ITAIL = (44 + code) x 100 nA
+TAIL_OFFSET = 44
 
 
 # Four converters on O0 and O2, each held low until RDY, with the latch ring's clock loads
@@ -85,14 +101,14 @@ save v(o0p) v(o0n) v(vbl)
 
 def measure_point(label):
     """Control lines that run one point and echo its frequency and VBL drift."""
-    early = (MEASURE_FROM - 0.3e-6, MEASURE_FROM)
-    late = (STOP - 0.3e-6, STOP)
+    early = (POINT_FROM - 0.3e-6, POINT_FROM)
+    late = (POINT_STOP - 0.3e-6, POINT_STOP)
     return f"""  reset
-  tran {STEP:g} {STOP} 0 {STEP:g}
+  tran {STEP:g} {POINT_STOP} 0 {STEP:g}
   let tfirst = -1
   let tlast = -1
-  meas tran tfirst when v(o0p)=v(o0n) rise=1 td={MEASURE_FROM}
-  meas tran tlast when v(o0p)=v(o0n) rise={RING_PERIODS + 1} td={MEASURE_FROM}
+  meas tran tfirst when v(o0p)=v(o0n) rise=1 td={POINT_FROM}
+  meas tran tlast when v(o0p)=v(o0n) rise={RING_PERIODS + 1} td={POINT_FROM}
   meas tran vblearly avg v(vbl) from={early[0]} to={early[1]}
   meas tran vbllate avg v(vbl) from={late[0]} to={late[1]}
   let fout = 0
@@ -105,38 +121,94 @@ def measure_point(label):
 
 
 def search_control():
-    """SAR search for the code nearest the target, then its upper neighbour; leaves the best in code."""
-    return f"""let result = 0
-let best = 0
+    """Search for the code nearest the target from code 16, in fewer points than a binary search; leaves the best in code."""
+    target = TARGET_MHZ * 1e6
+    return f"""let count = 0
+let low = -1
+let high = {LAST_CODE + 1}
 let below = 0
+let above = 0
 let fout = 0
 let drift = 0
-let bit = 16
-while bit >= 1
-  let code = result + bit
+let lastcode = 0
+let lastfout = 0
+let slope = 0
+let estimate = 0
+let best = 0
+let found = 0
+let searching = 1
+let code = {FIRST_CODE}
+while searching
   alterparam code = $&code
 {measure_point("search")}
-  if fout <= {TARGET_MHZ * 1e6} & fout > 0
-    let result = code
+  let count = count + 1
+  let searching = 0
+
+  * Stop at a point without a frequency or a settled bias, so that it fails
+  if fout > 0 & drift <= {SETTLED_V}
+
+    * Keep the nearest codes measured on each side of the target
+    if fout <= {target}
+      let low = code
+      let below = fout
+    else
+      let high = code
+      let above = fout
+    end
+
+    * Stop once adjacent codes bracket the target, or at a range end
+    if high = low + 1 | low = {LAST_CODE} | high = 0
+      let found = 1
+    else
+      if count < {MAX_POINTS}
+        let searching = 1
+
+        * Estimate the first step from the tail current law and later ones
+        * from the last two points, because the curve is sub-linear at the
+        * fast end
+        if count = 1
+          let estimate = floor(({TAIL_OFFSET} + code) * {target} / fout - {TAIL_OFFSET} + 0.5)
+        else
+          let slope = (fout - lastfout) / (code - lastcode)
+          if slope > 0
+            let estimate = floor(code + ({target} - fout) / slope + 0.5)
+          else
+            let estimate = code
+          end
+        end
+
+        * Keep the next code strictly between the bracketing codes
+        if estimate < low + 1
+          let estimate = low + 1
+        end
+        if estimate > high - 1
+          let estimate = high - 1
+        end
+        let lastcode = code
+        let lastfout = fout
+        let code = estimate
+      end
+    end
   end
-  let bit = floor(bit / 2)
 end
-let code = result
-alterparam code = $&code
-{measure_point("below")}
-let below = fout
-let best = result
-if result < 31
-  let code = result + 1
+
+* Keep the nearer of the bracketing codes, the lower one on a tie
+if found
+  let best = low
+  if low < 0
+    let best = high
+  end
+  if low >= 0 & high <= {LAST_CODE}
+    if abs(above - {target}) < abs(below - {target})
+      let best = high
+    end
+  end
+  let code = best
   alterparam code = $&code
-{measure_point("above")}
-  if abs(fout - {TARGET_MHZ * 1e6}) < abs(below - {TARGET_MHZ * 1e6})
-    let best = code
-  end
+  echo "best $&best"
+else
+  echo "stopped $&count"
 end
-let code = best
-alterparam code = $&code
-echo "best $&best"
 """
 
 
@@ -169,7 +241,20 @@ def points(log):
 
 
 def best_code(log):
+    """The code that the search kept; a search that ran out of points fails."""
     match = re.search(r"(?m)^best (\S+)\s*$", log)
-    if not match:
-        raise RunError("the search printed no best code")
-    return int(round(float(match[1])))
+    if match:
+        return int(round(float(match[1])))
+    stopped = re.search(r"(?m)^stopped (\S+)\s*$", log)
+    if stopped:
+        raise RunError(f"the search did not bracket {TARGET_MHZ} MHz in {int(round(float(stopped[1])))} points")
+    raise RunError("the search printed no best code")
+
+
+def search_result(found, log):
+    """Best code of a search log and its frequency in MHz, from the point that measured it."""
+    code = best_code(log)
+    measured = [fout for label, point_code, fout in found if label == "search" and point_code == code]
+    if not measured:
+        raise RunError(f"the best code {code} was never measured")
+    return code, measured[-1]

@@ -28,10 +28,7 @@ def main():
         print("searching the trim code on gp_oscillator", file=sys.stderr)
         deck = oscillator.oscillator_deck(header, netlist, oscillator.search_control())
         log = oscillator.run_ngspice(deck, folder, "search")
-        found = oscillator.points(log)
-        code = oscillator.best_code(log)
-        if not any(point[1] == code for point in found):
-            raise oscillator.RunError(f"the best code {code} was never measured")
+        code, _ = oscillator.search_result(oscillator.points(log), log)
 
         # Run the whole macro at that code
         print(f"running the macro at code {code}", file=sys.stderr)
