@@ -15,10 +15,10 @@ ENABLE_AT = 0.1e-6
 # Start of the model's ring measurements, which stop at their own time
 MEASURE_FROM = 2.3e-6
 
-# Window of a trim or drift point. The slowest bias found, ff at 125 C and
-# 1.8 V at code 8, moves VBL 0.52 mV between the two VBL windows below
-# against the 2 mV allowed, and trips that check only from about 1.65 us.
-# The stop leaves room for five ring crossings down to 3.125 MHz.
+# Window of a trim or drift point. VBL settles slowest at ff, 125 C and 1.8 V
+# (code 8, extracted core), where it moves 0.52 mV between the point's two VBL
+# windows against the 2 mV allowed and would fail that check from a start of
+# about 1.65 us. The stop leaves room for five ring crossings down to 3.125 MHz.
 POINT_FROM = 1.9e-6
 POINT_STOP = 2.7e-6
 
@@ -121,7 +121,7 @@ def measure_point(label):
 
 
 def search_control():
-    """Search for the code nearest the target from code 16, in fewer points than a binary search; leaves the best in code."""
+    """Search from code 16 for the code nearest the target; leaves the best in code."""
     target = TARGET_MHZ * 1e6
     return f"""let count = 0
 let low = -1

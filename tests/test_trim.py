@@ -83,3 +83,13 @@ def test_best_code_must_have_been_measured():
     log = "point search 16 3.9E+06 1E-05 1.1\nbest 17\n"
     with pytest.raises(oscillator.RunError, match="never measured"):
         oscillator.search_result(oscillator.points(log), log)
+
+
+def test_result_is_the_best_point_as_measured():
+    log = "point search 16 3.67E+06 1E-05 1.1\npoint search 23 4.0434E+06 1E-05 1.2\npoint search 22 3.9879E+06 1E-05 1.2\nbest 22\n"
+    assert oscillator.search_result(oscillator.points(log), log) == (22, pytest.approx(3.9879))
+
+
+def test_search_out_of_points_fails():
+    with pytest.raises(oscillator.RunError, match="did not bracket 4.0 MHz in 8 points"):
+        oscillator.best_code("point search 16 3.9E+06 1E-05 1.1\nstopped 8\n")
