@@ -16,9 +16,10 @@ ENABLE_AT = 0.1e-6
 MEASURE_FROM = 2.3e-6
 
 # Window of a trim or drift point. VBL settles slowest at ff, 125 C and 1.8 V
-# (code 8, extracted core), where it moves 0.52 mV between the point's two VBL
-# windows against the 2 mV allowed and would fail that check from a start of
-# about 1.65 us. The stop leaves room for five ring crossings down to 3.125 MHz.
+# (codes 8 and 9, extracted core), where it moves 0.53 mV between the point's
+# two VBL windows against the 2 mV allowed and would fail that check from a
+# start of about 1.65 us. The stop leaves room for five ring crossings down to
+# 3.125 MHz.
 POINT_FROM = 1.9e-6
 POINT_STOP = 2.7e-6
 
