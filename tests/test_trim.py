@@ -15,6 +15,7 @@ UPPER_NEARER = ("4e6+(code-20.7)*5e4", lambda code: 4e6 + (code - 20.7) * 5e4)
 
 def behavioural_deck(curve, amplitude="1", offset="0", vbl="dc 1.1"):
     """A sine whose frequency is twice the output's at each code, so the ring's crossings follow the curve."""
+    # Wrap every braced expression, because ngspice pastes its value into a B source without parentheses
     return f"""* behavioural ring for the trim search
 .param code={oscillator.FIRST_CODE}
 bring o0p 0 v=({{{amplitude}}})*sin(12.566370614*({{{curve}}})*time)+({{{offset}}})
