@@ -411,8 +411,9 @@ Trim range at the fast corner
 Trim points taken before the bias settled
    At ss_125C_1v62 the replica loop settles in about 1.5 us, and VBL still
    moved 21 mV between the trim search's two windows at 1.2 to 1.5 us and
-   1.9 to 2.2 us, so the search refused the point. The windows now end at
-   2.3 and 3.0 us.
+   1.9 to 2.2 us, so the search refused the point. The windows were moved
+   to end at 2.3 and 3.0 us, and later to 1.9 and 2.7 us (Run time, Point
+   window).
 
 Drift bench at one temperature
    The drift bench changed the temperature with ``option temp`` in the same
@@ -771,6 +772,43 @@ Step and tolerance of the macro benches
    0.5 ns) and latch_spacing at 0.2 ns (0.0171 against 0.0158 degree at
    0.05 ns). The slowest start-up is 1.58 us, so four good cycles end by
    about 2.43 us.
+
+Trim search
+   The trim and drift benches search from code 16. The first estimate comes
+   from the tail current law (ITAIL = (44 + code) x 100 nA, frequency taken
+   as proportional), and later ones from the last two points, because the
+   curve is sub-linear at the fast end. Each new code lies strictly between
+   the nearest codes measured below and above 4.00 MHz, so the search stops
+   once two adjacent codes bracket the target and keeps the nearer one, the
+   lower on a tie. A range end is kept when the target lies beyond it. A
+   point without a frequency or with VBL unsettled stops the search and
+   fails the bench, and so does a search that has not bracketed the target
+   after eight points. It found the same codes as the binary search at all
+   four corners in three or four points instead of seven (trim bench,
+   extracted core, commits 34ac9f8 and f395db6). The drift bench takes its
+   reference frequency from the search's point at the best code instead of
+   measuring it again. A first search that stepped one code at a time from
+   the law's estimate needed nine points on a square-root curve, so later
+   estimates use the secant.
+
+Point window
+   Each trim and drift point measures four ring periods from 1.9 us and
+   stops at 2.7 us, and VBL must move less than 2 mV between 1.6 to 1.9 us
+   and 2.4 to 2.7 us. VBL settles slowest at ff, 125 C and 1.8 V, where it
+   moves 0.52 mV at code 8 and 0.53 mV at code 9 (settling study and drift
+   bench, extracted core), and the check would fail from a start of about
+   1.65 us. A window from 1.7 to 2.4 us was tried and refused: VBL moved
+   1.54 mV there, and five ring crossings do not fit below 3.57 MHz. The
+   frequency is within 0.005% of a window from 2.3 us.
+
+Trim and drift run time
+   With the search and the shorter points, the trim bench took 196 to 226
+   CPU seconds a corner against 308 to 455, and the drift bench 235 to 271
+   against 533 to 558, with the same codes, the same trimmed frequencies
+   and drift figures within 0.005 points (``signoff sim
+   signoff/gotphase.toml trim`` and ``drift --samples 0``, one corner a
+   run, under ``/usr/bin/time -v``, extracted core). The seven runs of a CI
+   run fell from 51.7 to 26.7 CPU minutes.
 
 Earlier clean-clone runs
    ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores: 42 min 8 s
