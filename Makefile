@@ -48,7 +48,7 @@ blocks:
 	@for bench in ring_gain d2s_levels latch_ring loop bias enable_low; do \
 	signoff sim signoff/gotphase.toml $$bench --corner $(subst $(space),$(comma),$(CORNERS)) --out build/blocks/$$bench || exit 1; done
 
-# Run the block benches and the macro at the crossed corners, outside CI
+# Run the code ends, the block benches and the macro at the crossed corners, outside CI
 CROSSED := signoff/crossed/gotphase_crossed.toml
 CROSSED_CORNERS := ss_n40C_1v98 ff_125C_1v62 ff_125C_1v98 ss_n40C_1v62_rc_low ss_125C_1v62_rc_low \
 	ff_n40C_1v98_rc_high ff_125C_1v62_rc_high tt_027C_1v80_rhigh_clow tt_027C_1v80_rlow_chigh \
@@ -57,8 +57,11 @@ CROSSED_JOBS ?= 3
 CROSSED_TRIM := fs_125C_1v62 ff_125C_1v62_rc_high fs_n40C_1v62 tt_027C_1v80_rlow_chigh
 crossed: layout
 	@status=0; \
+	echo "crossed: code ends"; \
+	signoff sim $(CROSSED) code_step loop --samples 0 -j $(CROSSED_JOBS) \
+	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/ends || status=1; \
 	echo "crossed: block benches"; \
-	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring loop bias enable_low --samples 0 -j $(CROSSED_JOBS) \
+	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring bias enable_low --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/blocks || status=1; \
 	echo "crossed: phases at code 16"; \
 	signoff sim $(CROSSED) phases --samples 0 -j $(CROSSED_JOBS) \
