@@ -28,26 +28,28 @@ xbnoff vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 xota1 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit, two pay for the output mirrors' branches
 xota2 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* Add a third tail unit until RDY
+* It charges VBL as fast as the first OTA's three units did, and costs no
+* current once det has fallen.
+xota3 ota3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
+xotasw ota det ota3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed while det is high
+
 * Amplify VFB against VREF into VBL
 * Both pair drains sit on PMOS diodes, and VBL is driven by a PMOS copy of the
 * VFB side against an NMOS copy of the VREF side. VBL then swings from about
 * 0.15 V to 0.2 V under VDD. Taken straight from the VREF side's drain it
 * stopped near VREF less the native threshold (0.58 to 0.63 V), above the
-* 0.42 V that code 0 needs at -40 C. Degeneration halves the pair gm,
-* so a smaller capacitor gives the same crossover, and the two-unit tail
-* charges it as fast as the three units of the first OTA charged 0.8 pF.
-xfb mira VFB sfb VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 um2 for offset, native so the tail keeps 0.3 V at the lowest VREF
-xdegfb sfb ota VSS sky130_fd_pr__res_high_po w=0.69 l=84 $ about 40 kOhm, halves the pair gm
-xref mirb ISW sref VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfb
-xdegref sref ota VSS sky130_fd_pr__res_high_po w=0.69 l=84 $ matches xdegfb
+* 0.29 V that code 0 needs with fast transistors and high resistors at -40 C.
+xfb mira VFB ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 um2 for offset, native so the tail keeps 0.3 V at the lowest VREF
+xref mirb ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfb
 xmira mira mira VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt at W/L 4, near weak inversion, and short so the mirror pole stays near 15 MHz
 xoutp VBL mira VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmira, low vdsat lets VBL reach 1.45 V at 1.62 V
-xmirb mirb mirb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps xref saturated, small for a high pole
+xmirb mirb mirb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps xref saturated, l as xmira so their drain-voltage errors cancel over the supply
 xcopb mirn mirb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmirb
 xmirn mirn mirn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=4 against the output's drain swing, small for a pole near 20 MHz
 xoutn VBL mirn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmirn, holds its current down to about 0.15 V
-xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=17 $ dominant pole, 0.54 pF against the degenerated pair, for 60 degrees or more at codes 0 and 31
-xzero VBL vz VSS sky130_fd_pr__res_high_po w=0.69 l=148 $ about 70 kOhm, a zero near 4 MHz
+xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ dominant pole, 0.88 pF for 60 degrees or more at codes 0 and 31
+xzero VBL vz VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ about 47 kOhm, a zero near 4 MHz
 
 * Clamp VBL while disabled
 xclamp VBL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,8 +75,7 @@ xokn vok lvl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 * of VREF.
 xdref det VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of a VBP unit, so det falls fast once VREP nears VREF
 xdvbl det vok stk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed once VBL has risen
-xdcopy stk ISW scopy VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xref, trips at about a fifth of its balanced current
-xdegcopy scopy ota VSS sky130_fd_pr__res_high_po w=0.69 l=84 $ as xdegref
+xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xref, trips at about a fifth of its balanced current
 
 * Buffer RDY, small logic devices
 xrp RDY det VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
