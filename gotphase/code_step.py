@@ -14,9 +14,9 @@ NOMINAL_DEG = 360.0 / PHASES
 SPACING_TOLERANCE_DEG = 2.5
 
 # Times of tb/code_step.sp
-STOP = 3.3e-6
-STEP_UP = 1.8e-6
-STEP_DOWN = 2.5e-6
+STOP = 3.6e-6
+STEP_UP = 2.0e-6
+STEP_DOWN = 2.6e-6
 
 # VREP is averaged over this window at the end of the run
 SETTLED_WINDOW = 0.3e-6

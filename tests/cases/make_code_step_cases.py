@@ -12,11 +12,10 @@ HERE = Path(__file__).resolve().parent
 VDD = 1.8
 ENABLE_AT = 0.1e-6
 EDGE = 1e-9
-STOP = 3.3e-6
+STOP = 3.6e-6
 START = 1.0e-6
 PERIOD = 250e-9
-STEP_UP = 1.8e-6
-STEP_DOWN = 2.5e-6
+STEP_UP = 2.0e-6
 
 
 def square(delay, skew=None):
@@ -33,7 +32,7 @@ def square(delay, skew=None):
     return points
 
 
-def level(before, after, at=2.0e-6):
+def level(before, after, at=STEP_UP):
     """A level that moves from before to after at a time."""
     return [(0.0, 0.0), (ENABLE_AT, 0.0), (0.5e-6, before), (at, before), (at + 10e-9, after)]
 
@@ -79,9 +78,9 @@ def bench(low_error, high_error, low_skews=None, rdy_dip=None):
 
 def main():
     # PH3 of the code 0 macro lags 1.5 degrees in the cycle after the step, RDY dips to 1.5 V
-    step_cycle = START + 4 * PERIOD
+    step_cycle = START + 5 * PERIOD
     write("code_step_good.txt", bench(2.0e-3, -3.0e-3, {3: lag_in_one_cycle(1.5, step_cycle + 3 * PERIOD / 8)},
-                                      rdy_dip=(2.6e-6, 1.5)))
+                                      rdy_dip=(2.7e-6, 1.5)))
 
     # Unequal VREP errors in both orders
     write("code_step_low_worse.txt", bench(-4.0e-3, 1.0e-3))
@@ -89,10 +88,10 @@ def main():
 
     # PH5 of the code 31 macro leaves its slot after the step
     write("code_step_broken.txt", bench(0.0, 0.0) | {
-        "v(ph5)": square(5 * PERIOD / 8, lambda rise: 30 / 360 * PERIOD if rise > 2.0e-6 else 0.0)})
+        "v(ph5)": square(5 * PERIOD / 8, lambda rise: 30 / 360 * PERIOD if rise > STEP_UP else 0.0)})
 
     # A run cut short and a garbled line
-    write("code_step_truncated.txt", bench(0.0, 0.0), stop=2.9e-6)
+    write("code_step_truncated.txt", bench(0.0, 0.0), stop=3.2e-6)
     write("code_step_garbled.txt", bench(0.0, 0.0), garble_row=150)
 
 
