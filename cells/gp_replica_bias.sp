@@ -61,10 +61,10 @@ xpre det en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 * Sense VBL against VSS
 * The copy path below opens only once VBL has risen, which blocks the state at
-* enable in which VREF rises ahead of VREP. VBL is sensed from VSS because the
-* OTA tail sits only about 0.3 V under VBL at the lowest codes.
+* enable in which VREF rises ahead of VREP. VBL is sensed from VSS by a native
+* device, because VBL can settle as low as 0.29 V.
 xlref lvl VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a VBP unit
-xlvl lvl VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and strong, trips with VBL at about 0.4 V
+xlvl lvl VBL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, trips with VBL at about 0.1 to 0.25 V, under the 0.29 V that code 0 can need
 xprl lvl en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokp vok lvl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokn vok lvl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
