@@ -28,11 +28,19 @@ xbnoff vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=
 xota1 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit, two pay for the output mirrors' branches
 xota2 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Add a third tail unit until RDY
+* Add a third tail unit until the first RDY
 * It charges VBL as fast as the first OTA's three units did, and costs no
-* current once det has fallen.
+* current after start-up. A latch set by det, and cleared only while
+* disabled, opens it. Switched by det itself, it took current from the ready
+* detector as det fell, and det hung at the RDY buffer's threshold for 0.5 us.
 xota3 ota3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
-xotasw ota det ota3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed while det is high
+xotasw ota boost ota3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed until the first RDY
+xset started det VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the latch once det falls, outdrives xkeepn
+xclear started ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clears it while disabled, outdrives xkeepp
+xkeepp started boost VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xkeepn started boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xbstp boost started VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbstn boost started VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Amplify VFB against VREF into VBL
 * Both pair drains sit on PMOS diodes, and VBL is driven by a PMOS copy of the
@@ -72,8 +80,12 @@ xokn vok lvl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 * Detect a settled loop
 * A third input device on VREF shares the tail, and takes more than the
 * eighth unit that holds det high only once VREP has come within about 100 mV
-* of VREF.
-xdref det VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of a VBP unit, so det falls fast once VREP nears VREF
+* of VREF. Half of that unit is cut off at RDY, so det then falls through the
+* RDY buffer's threshold instead of hanging on the ring's ripple, and RDY
+* falls again only when the copy device's share drops under a sixteenth unit.
+xdref det VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of a VBP unit
+xdhys hys VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of a VBP unit, cut off from RDY on
+xdhsw det RDY hys VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while RDY is high
 xdvbl det vok stk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed once VBL has risen
 xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xref, trips at about a fifth of its balanced current
 

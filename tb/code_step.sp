@@ -69,7 +69,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save pl0 pl1 pl2 pl3 pl4 pl5 pl6 pl7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en vdd low0 high0 xlow.rdy xhigh.rdy xlow.xosc.vrep xlow.xosc.isw xhigh.xosc.vrep xhigh.xosc.isw
-tran 2n 3.6u 0 2n
+tran 1n 3.6u 0 1n
 let low_rdy = v(xlow.rdy)
 let high_rdy = v(xhigh.rdy)
 let low_vrep = v(xlow.xosc.vrep)
