@@ -61,7 +61,7 @@ crossed: layout
 	signoff sim $(CROSSED) code_step loop --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/ends || status=1; \
 	echo "crossed: block benches"; \
-	signoff sim $(CROSSED) ring_gain d2s_levels latch_ring bias enable_low --samples 0 -j $(CROSSED_JOBS) \
+	signoff sim $(CROSSED) bias enable_low ring_gain d2s_levels latch_ring --samples 0 -j $(CROSSED_JOBS) \
 	--corner $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) --out build/crossed/blocks || status=1; \
 	echo "crossed: phases at code 16"; \
 	signoff sim $(CROSSED) phases --samples 0 -j $(CROSSED_JOBS) \
