@@ -83,8 +83,10 @@ xokn vok lvl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 * of VREF. Half of that unit is cut off at RDY, so det then falls through the
 * RDY buffer's threshold instead of hanging on the ring's ripple, and RDY
 * falls again only when the copy device's share drops under a sixteenth unit.
-xdref det VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of a VBP unit
-xdhys hys VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a sixteenth of a VBP unit, cut off from RDY on
+xdref det VBP dref VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ with xdrefs, a sixteenth of a VBP unit; two l=8 halves keep every p-diffusion near a tap
+xdrefs dref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdhys hys VBP dhys VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ with xdhyss, a sixteenth of a VBP unit, cut off from RDY on
+xdhyss dhys VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdhsw det RDY hys VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while RDY is high
 xdvbl det vok stk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed once VBL has risen
 xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xref, trips at about a fifth of its balanced current
