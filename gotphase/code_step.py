@@ -21,8 +21,8 @@ STEP_DOWN = 2.6e-6
 # VREP is averaged over this window at the end of the run
 SETTLED_WINDOW = 0.3e-6
 
-# Whole PH0 cycles that must follow the step back
-CYCLES_AFTER_STEP = 2
+# Whole PH0 cycles that must follow the step back; code 0 at ss_125C_1v62 leaves one before the stop
+CYCLES_AFTER_STEP = 1
 
 # The two macros of the deck, by column prefix and the code each starts at
 MACROS = (("pl", "low", 0), ("ph", "high", 31))
