@@ -69,7 +69,7 @@ cvw vw 0 5f
 * Without a guess and a gmin floor the solver falls back to a transient start
 * at ss_n40C_1v62, in which the bias never comes up and the loop has no gain.
 .option gmin=1e-10
-.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.65 v(vbl)=0.9 v(vrep)=0.65 v(vfb)=0.65 v(vw)=0.95 v(xrep.csr)=0.95 v(xrep.ota)=0.35 v(xrep.mira)=0.82 v(xrep.mirb)=0.82 v(xrep.mirn)=0.3 v(xrep.det)=0 v(rdy)=1.6 v(xrep.started)=1.6 v(xrep.boost)=0 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
+.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.65 v(vbl)=0.9 v(vrep)=0.65 v(vfb)=0.65 v(vw)=0.95 v(xrep.csr)=0.95 v(xrep.ota)=0.35 v(xrep.mira)=0.82 v(xrep.mirb)=0.82 v(xrep.mirn)=0.3 v(xrep.det)=0 v(rdy)=1.6 v(xrep.rdyb)=0 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
 
 * Copy an OTA tail unit at its bias and drain voltage, because a drawn
 * device's own parameters can't be probed after extraction
