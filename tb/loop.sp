@@ -32,8 +32,12 @@ cvbp vbp 0 20f
 cisw isw 0 5f
 cenb enb 0 10f
 
-* Enable, high for the ac runs, rising at 0.1 us in the transient
-ven enable 0 dc {vdd} pwl(0 0 100n 0 105n {vdd})
+* Enable, high for the ac runs and at the transient's start
+* It is high at t = 0 because ngspice's fallback, a transient operating point,
+* takes the time-zero value, and a low EN then gave a disabled op at code 31
+* at ss_n40C_1v62. The transient disables the macro for 0.48 us and enables it
+* again at 0.5 us.
+ven enable 0 dc {vdd} pwl(0 {vdd} 20n {vdd} 25n 0 500n 0 505n {vdd})
 ren enable en 1k
 
 * Break the replica loop between VREP and VFB
@@ -69,7 +73,7 @@ cvw vw 0 5f
 * Without a guess and a gmin floor the solver falls back to a transient start
 * at ss_n40C_1v62, in which the bias never comes up and the loop has no gain.
 .option gmin=1e-10
-.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.65 v(vbl)=0.9 v(vrep)=0.65 v(vfb)=0.65 v(vw)=0.95 v(xrep.csr)=0.95 v(xrep.ota)=0.35 v(xrep.mira)=0.82 v(xrep.mirb)=0.82 v(xrep.mirn)=0.3 v(xrep.det)=0 v(rdy)=1.6 v(xrep.rdyb)=0 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
+.nodeset v(vbt)=0.3 v(vbp)=0.3 v(isw)=0.65 v(vbl)=0.9 v(vrep)=0.65 v(vfb)=0.65 v(vw)=0.95 v(xrep.csr)=0.95 v(xrep.ota)=0.35 v(xrep.mira)=0.82 v(xrep.mirb)=0.82 v(xrep.mirn)=0.3 v(xrep.vbn)=0.72 v(xbias.a)=0.45 v(xbias.b)=1.2 v(xbias.c)=0.8 v(xbias.vgd)=0.73 v(xbias.vgi)=0.5 v(xbias.gn)=0.68
 
 * Copy an OTA tail unit at its bias and drain voltage, because a drawn
 * device's own parameters can't be probed after extraction
@@ -167,12 +171,12 @@ end
 
 * Step the enable and time VBL into a 5 mV band
 echo "loop: enable transient"
-tran 0.5n 3u
-meas tran vbl_final avg v(vbl) from=2.5u to=3u
+tran 0.5n 3.4u
+meas tran vbl_final avg v(vbl) from=2.9u to=3.4u
 let outside = abs(v(vbl) - vbl_final) gt 0.005
 let t_last = vecmax(time*outside)
-if t_last > 102.5n
-  let settle_us = (t_last - 102.5n)/1e-6
+if t_last > 502.5n
+  let settle_us = (t_last - 502.5n)/1e-6
   print settle_us
 else
   echo "loop: VBL never leaves its band, no settling time"
