@@ -25,19 +25,34 @@ xwell VSS VSS VW VW sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xbnp vbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
 xbnd vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbnoff vbn ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds the tail off while disabled
-xota1 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit, one for each input device
+xota1 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit, two pay for the output mirrors' branches
 xota2 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xota3 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Amplify VFB against VREF straight into VBL
-* The native pair works at VREF with 0.3 V or more left for the tail, and the
-* lvt mirror lets VBL swing from about 0.6 V to 0.15 V under VDD, the range
-* that the native load needs over corners, codes and temperature.
-xfb mirp VFB ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 um2 for offset
-xref VBL ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfb
-xmirp mirp mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt and wide, keeps xfb saturated at ss_n40C_1v62 and VBL up to 1.45 V at 1.62 V
-xoutp VBL mirp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmirp
-xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ dominant pole, 0.8 pF, for 63 degrees or more with VREF at about 0.76 V
+* Add a third tail unit until RDY
+* It charges VBL as fast as the first OTA's three units did, and costs no
+* current once RDY is high. Taking it away cuts the ready detector's copy
+* current by a third, which the hysteresis below more than makes up, so det
+* keeps falling at RDY.
+xota3 ota3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
+xotasw ota rdyb ota3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed while RDY is low
+xrdyp rdyb RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyn rdyb RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Amplify VFB against VREF into VBL
+* Both pair drains sit on PMOS diodes, and VBL is driven by a PMOS copy of the
+* VFB side against an NMOS copy of the VREF side. VBL then swings from about
+* 0.15 V to 0.2 V under VDD. Taken straight from the VREF side's drain it
+* stopped near VREF less the native threshold (0.58 to 0.63 V), above the
+* 0.29 V that code 0 needs with fast transistors and high resistors at -40 C.
+xfb mira VFB ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 um2 for offset, native so the tail keeps 0.3 V at the lowest VREF
+xref mirb ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xfb
+xmira mira mira VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt at W/L 4, near weak inversion, and short so the mirror pole stays near 15 MHz
+xoutp VBL mira VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmira, low vdsat lets VBL reach 1.45 V at 1.62 V
+xmirb mirb mirb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps xref saturated, l as xmira so their drain-voltage errors cancel over the supply
+xcopb mirn mirb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmirb
+xmirn mirn mirn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l=4 against the output's drain swing, small for a pole near 20 MHz
+xoutn VBL mirn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmirn, holds its current down to about 0.15 V
+xcomp vz VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ dominant pole, 0.88 pF for 60 degrees or more at codes 0 and 31
 xzero VBL vz VSS sky130_fd_pr__res_high_po w=0.69 l=100 $ about 47 kOhm, a zero near 4 MHz
 
 * Clamp VBL while disabled
@@ -50,20 +65,27 @@ xpre det en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 * Sense VBL against VSS
 * The copy path below opens only once VBL has risen, which blocks the state at
-* enable in which VREF rises ahead of VREP. VBL is sensed from VSS because the
-* OTA tail sits only about 0.3 V under VBL at the lowest codes.
+* enable in which VREF rises ahead of VREP. VBL is sensed from VSS by a native
+* device, because VBL can settle as low as 0.29 V.
 xlref lvl VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a VBP unit
-xlvl lvl VBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and strong, trips with VBL at about 0.4 V
+xlvl lvl VBL VSS VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, trips with VBL at about 0.1 to 0.25 V, under the 0.29 V that code 0 can need
 xprl lvl en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokp vok lvl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xokn vok lvl VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Detect a settled loop
-* A third input device on VREF shares the tail, and carries a third of it
-* only once VREP has come within a few tens of mV of VREF.
-xdref det VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a quarter of a VBP unit
+* A third input device on VREF shares the tail, and takes more than the
+* eighth unit that holds det high only once VREP has come within about 100 mV
+* of VREF. Half of that unit is cut off at RDY, so det then falls through the
+* RDY buffer's threshold instead of hanging on the ring's ripple, and RDY
+* falls again only when the copy device's share drops under a sixteenth unit.
+xdref det VBP dref VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ with xdrefs, a sixteenth of a VBP unit; two l=8 halves keep every p-diffusion near a tap
+xdrefs dref VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdhys hys VBP dhys VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ with xdhyss, a sixteenth of a VBP unit, cut off from RDY on
+xdhyss dhys VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdhsw det RDY hys VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, open while RDY is high
 xdvbl det vok stk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed once VBL has risen
-xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xref, trips at a quarter of its balanced current
+xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xref, trips at about a fifth of its balanced current
 
 * Buffer RDY, small logic devices
 xrp RDY det VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
