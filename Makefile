@@ -149,7 +149,7 @@ datasheet: venv
 
 # Write the synthetic waveforms, timing chains and f(code) tables of the tests
 cases: venv
-	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 ripple_cases.py && python3 split_cases.py
+	cd tests/cases && python3 make_cases.py && python3 fll_cases.py && python3 ripple_cases.py && python3 split_cases.py && python3 make_code_step_cases.py
 
 clean:
 	rm -rf build
