@@ -15,13 +15,12 @@ ENABLE_AT = 0.1e-6
 # Start of the model's ring measurements, which stop at their own time
 MEASURE_FROM = 2.3e-6
 
-# Window of a trim or drift point. VBL settles slowest at ff, 125 C and 1.8 V
-# (codes 8 and 9, extracted core), where it moves 0.53 mV between the point's
-# two VBL windows against the 2 mV allowed and would fail that check from a
-# start of about 1.65 us. The stop leaves room for five ring crossings down to
-# 3.125 MHz.
-POINT_FROM = 1.9e-6
-POINT_STOP = 2.7e-6
+# Window of a trim or drift point. The symmetric OTA drops its start-up tail
+# unit at RDY, and VBL then still moved 2.41 mV between windows at 1.6-1.9 and
+# 2.4-2.7 us at ss_125C_1v62, code 16 (extracted core), so the point starts at
+# 2.3 us. The stop leaves room for five ring crossings down to 3.125 MHz.
+POINT_FROM = 2.3e-6
+POINT_STOP = 3.1e-6
 
 # Transient step, the largest that moves the period by under 0.1% against half of it
 STEP = 1e-9
