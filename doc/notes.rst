@@ -156,6 +156,53 @@ Device probes lost after extraction
    holds a copy of the device at the same gate and drain voltages, and reads
    the copy.
 
+OTA output range at the trim ends
+   With an ideal amplifier on VBL (a study deck on the extracted replica)
+   the replica needs VBL from 0.29 V (ff_n40C_1v98_rc_high, code 0) to
+   1.45 V (ss_125C_1v62, code 31), and 1.52 to 1.70 V at code 31 at the hot
+   1.62 V crossed corners. The five-transistor OTA held VREP within 5 mV
+   only above 0.58 to 0.64 V, so the ring did not start at code 0 at
+   ss_n40C_1v62. The OTA is now symmetric: both pair drains sit on lvt PMOS
+   diodes, and VBL is driven by a PMOS copy of one side against an NMOS copy
+   of the other, which swings from about 0.15 V to 0.2 V under VDD. It keeps
+   a single high-impedance node, so the 0.88 pF and 47 kOhm compensation
+   still serves. A two-stage OTA would have needed Miller compensation of
+   its own.
+
+OTA pair degeneration
+   A degenerated native pair (40 kOhm) gave 71.8 degrees at ff but doubled
+   the loop's offsets, to +6.25 mV at ss_125C_1v62 code 16 and -6.3 mV at
+   ss_n40C_1v62 code 0 (loop bench, extracted core). It was taken out.
+
+RDY with VBL near 0.3 V
+   The lvt VBL sense tripped at 0.49 V at ss_n40C_1v62, above the 0.43 V that
+   code 0 needs there, so RDY never rose. A native w=4 l=4 device trips at
+   0.14 to 0.33 V.
+
+Start-up tail unit
+   A third 1 uA tail unit speeds VBL until RDY. Switched by det, it took copy
+   current from the detector as det fell, and RDY hung at its buffer's
+   threshold (4 stray edges at ss_n40C_1v62, code_step bench). A set-reset
+   latch in its place hung half set and drew 16 uA (schematic). The unit is
+   now switched by an inverted RDY, and half of det's pull-up is cut off at
+   RDY, so det keeps falling.
+
+Loop bench at the code ends
+   The loop bench judges the worst margin over codes 0, 16 and 31. At
+   ss_n40C_1v62, code 31, the operating point failed and ngspice's transient
+   fallback took EN = 0 from the time-zero value, which gave a disabled
+   circuit. EN is now high at t = 0, and the transient disables the macro
+   and enables it again at 0.5 us.
+
+Long pull-ups against the tap rule
+   Pull-ups at l=16 put a p-diffusion more than 15 um from an N-tap (LU.3).
+   Each is drawn as two l=8 halves in series.
+
+Code step bench at a 2 ns step
+   At ff_n40C_1v98 the code_step bench scattered the spacings by about
+   2 degrees (42.83 degrees at worst) at a 2 ns step. It steps at 1 ns, and
+   the spacings lie from 44.34 to 45.47 degrees there.
+
 Bias
 ~~~~
 
@@ -464,8 +511,8 @@ Ring runs from code 0
    at 4.35 uA the replica stays 48 mV under VREF with VBL at the OTA's floor
    of 0.51 V, so RDY never rises and the clamps hold the ring (debug runs of
    the model's decks, extracted core). The ring runs start at code 8. The
-   replica's range at the code ends is taken up under Every code at every
-   corner below.
+   symmetric OTA now lets the ring run at code 0 there (OTA output range at
+   the trim ends, above).
 
 Tail current ahead of EN
    With the bench diode's current on from t = 0, the replica settled with
@@ -602,14 +649,30 @@ Replica loop at its floor at ff_n40C_1v98_rc_high
    The loop gain was 9.3 dB and VREP sat 11.1 mV under VREF at code 16
    (loop bench, extracted core), because high resistors raise VREF, the fast
    native load then needs VBL near 0.58 V, and the OTA's output device
-   leaves saturation there. The ring still ran in rotation. The replica's
-   range is taken up under Every code at every corner below.
+   leaves saturation there. The ring still ran in rotation. With the
+   symmetric OTA VREP sits 3.96 mV under VREF there at code 0 (code_step
+   bench, extracted core).
 
 In the second run (``make crossed`` on the design of commit c1d02ab,
 extracted core, no mismatch samples) every row held at every crossing
 except the replica's floor above. The whole macro at code 16 ran in
 rotation with no stray edge at 3.73 to 4.42 MHz, and the trim search found
 codes 17 to 26 at the four crossings farthest from 4 MHz.
+
+In the third run (the symmetric OTA of commit e296140, ``signoff sim
+signoff/crossed/gotphase_crossed.toml`` with the benches named, extracted
+core), the trim step held 2.05 to 2.29% at all thirteen crossings (bias).
+The loop's worst margin over codes 0, 16 and 31 was 61.5 to 80.2 degrees at
+eleven crossings, and ff_125C_1v62 and ss_125C_1v62_rc_low gave no
+crossing at code 31, because VBL sat at the supply with VREP 33.9 and
+48.9 mV over VREF. code_step ran at ten crossings with no stray edge, with
+rotation and with every spacing from 44.3 to 45.5 degrees, but VREP sat
+20.0, 17.2, 34.0 and 48.9 mV over VREF at code 31 at fs_125C_1v62,
+sf_125C_1v62, ff_125C_1v62 and ss_125C_1v62_rc_low (Regulation at code 31,
+below), and RDY reached only 0.623 VDD in the first good cycle at
+sf_n40C_1v62. code_step at ss_n40C_1v98, ss_n40C_1v62_rc_low and
+tt_027C_1v80_rlow_chigh, the other block benches, phases and trim were not
+run at the crossed corners in the third run.
 
 Attempts at missed limits
 -------------------------
@@ -756,6 +819,30 @@ Spacing over mismatch (row spacing_mismatch, targets 0.5 and 0.55 degree)
    rises through a minimum PMOS that charges about 81 fF of drawn track. The
    stretch row (0.4 degree at tt) is not reached.
 
+Regulation at code 31 (row code_step_regulation, at most 5 mV)
+   Every code from 0 to 31 must keep VREP within 5 mV of VREF at every
+   corner. The low end is met: code 0 runs at every locked corner, with VREP
+   3.0 mV under VREF at ss_n40C_1v62. At the top end VBL must reach 1.445 V
+   at ss_125C_1v62 and code 31, and 1.52 to 1.70 V at the hot 1.62 V crossed
+   corners (study deck on the extracted replica), while an OTA supplied from
+   1.62 V drives it to about 0.2 V under VDD. The attempts, each at
+   ss_125C_1v62 and code 31, extracted core:
+
+   1. The five-transistor OTA with the 7+2 load stack: VREP about 13 mV over
+      VREF (design failure "VBL at the top of the OTA range at
+      ss_125C_1v62").
+   2. The symmetric OTA with an output PMOS of w=8 l=2 against an NMOS of
+      w=2 l=4: 10.4 mV at VBL 1.418 V (loop bench), but the phases bench
+      then found only three good cycles at that corner.
+   3. The symmetric OTA as built (commit e296140): 11.4 mV on the code_step
+      bench and 10.8 mV at the loop bench's operating point.
+
+   The row stays open. No amplifier on VBL can remove it, because the load
+   needs VBL at or above the supply. A stronger VBL device in the ring's
+   load stack, a weaker diode share, or less tilt of VREF with temperature
+   would narrow the range, and each moves the frequency law and the
+   temperature drift that the CTAT share was tuned against.
+
 Run time
 --------
 
@@ -792,14 +879,15 @@ Trim search
    estimates use the secant.
 
 Point window
-   Each trim and drift point measures four ring periods from 1.9 us and
-   stops at 2.7 us, and VBL must move less than 2 mV between 1.6 to 1.9 us
-   and 2.4 to 2.7 us. VBL settles slowest at ff, 125 C and 1.8 V, where it
-   moves 0.52 mV at code 8 and 0.53 mV at code 9 (settling study and drift
-   bench, extracted core), and the check would fail from a start of about
-   1.65 us. A window from 1.7 to 2.4 us was tried and refused: VBL moved
-   1.54 mV there, and five ring crossings do not fit below 3.57 MHz. The
-   frequency is within 0.005% of a window from 2.3 us.
+   With the five-transistor OTA each trim and drift point could measure from
+   1.9 us and stop at 2.7 us, with VBL allowed to move 2 mV between 1.6 to
+   1.9 us and 2.4 to 2.7 us: VBL settled slowest at ff, 125 C and 1.8 V
+   (0.53 mV at code 9, drift bench, extracted core). Behind the symmetric
+   OTA, which drops its start-up tail unit at RDY, VBL still moved 2.41 mV
+   at ss_125C_1v62 and code 16 between those windows, and the trim bench
+   failed there (``signoff sim signoff/gotphase.toml trim``, commit
+   ba10c77). Each point now measures from 2.3 us and stops at 3.1 us, which
+   leaves room for five ring crossings down to 3.125 MHz.
 
 Trim and drift run time
    With the search and the shorter points, the trim bench took 196 to 226
@@ -808,7 +896,8 @@ Trim and drift run time
    and drift figures within 0.005 points (``signoff sim
    signoff/gotphase.toml trim`` and ``drift --samples 0``, one corner a
    run, under ``/usr/bin/time -v``, extracted core). The seven runs of a CI
-   run fell from 51.7 to 26.7 CPU minutes.
+   run fell from 51.7 to 26.7 CPU minutes with the 1.9 to 2.7 us window,
+   of which the later window gives back about a tenth.
 
 Earlier clean-clone runs
    ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores: 42 min 8 s
