@@ -246,7 +246,10 @@ release and a CK that stops across two windows. A code whose window never
 runs is read as stopped. It counts as above 512 when a lower code has
 counted edges and as below 512 otherwise, and it is never kept. If the
 search would end on a stopped code, LOCKED stays low and TRIM holds until
-the next reset.
+the next reset. Every code runs at every corner of the rows, so the macro
+itself gives no stopped window there. The handling stays for a PH0 that is
+absent or held: a macro not yet enabled or still starting, a broken
+connection, or a code end beyond the corners of the rows.
 
 Each count window takes 136 REFCLK periods with its settling and decision,
 and a stopped window 113. The search takes five windows, and six when it
@@ -314,16 +317,14 @@ section Attempts at missed limits). A standard-Vt pair would halve it but
 runs out of tail headroom at ss_n40C_1v62, and an NMOS pair needs inputs
 above its threshold.
 
-One known limit stands outside the corners of the rows. At ss_n40C_1v62 the
-replica loop cannot reach VREF at code 0, because VBL sits at the floor of
-the OTA's output, so the ring does not start at that code. Code 8 runs at
-3.37 MHz there (transient of gp_oscillator with its converters, extracted
-core, ss_n40C_1v62). The best code at that corner lies far above code 8,
-and the frequency-lock search reads a window with no edges at a code below
-every code that has run as below 512, so it moves up. If you set the code
-yourself, keep it at 8 or above at slow, cold
-corners. The model's table still gives a frequency at code 0 there, because
-the model does not see the loop's floor.
+Every code from 0 to 31 runs at the four corners, and the replica holds
+VREP within 5 mV of VREF at code 0 at each of them. At code 31 the hot,
+low-supply corners need VBL at or above about 1.45 V, which the OTA cannot
+drive from 1.62 V, so VREP sits up to 11.4 mV over VREF at ss_125C_1v62
+and the swing there is about 1.5% above its set value (row ``code_step_regulation``).
+The ring still runs in rotation with every spacing in its limits there.
+The best code at that corner is about 23, so the frequency-lock search
+never settles near code 31 there.
 
 Model
 -----

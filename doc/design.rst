@@ -38,12 +38,18 @@ Ring and replica
 * The start state clamps O0P and O2P to VSS until RDY. A clamp on O0P alone
   left a loop through O0N that oscillated at low gain before RDY. Each of the
   other six outputs carries the same device, held off.
-* The OTA has a native NMOS pair (w=4 l=5) on three 1 uA tail units and an
-  lvt PMOS mirror (w=8 l=4) that drives VBL directly. A PMOS OTA with a
-  follower lost regulation at hot once VREF was tilted against temperature.
-  The dominant pole is a 0.8 pF MIM capacitor with a 47 kOhm res_high_po in
-  series on VBL. At 0.5 pF the margin fell to 57.6 degrees at tt once VREF
-  rose to about 0.76 V (loop bench, extracted core).
+* The OTA is symmetric: a native NMOS pair (w=4 l=5) with its drains on lvt
+  PMOS diodes, and VBL driven by a PMOS copy of one side against an NMOS
+  copy of the other. VBL swings from about 0.15 V to 0.2 V under VDD, so
+  every code from 0 up runs at every locked corner. The five-transistor OTA
+  it replaces held VREP only above 0.58 to 0.64 V, and the ring did not run
+  at code 0 at ss_n40C_1v62. Its single high-impedance node keeps the
+  dominant pole, now 0.88 pF MIM with a 47 kOhm res_high_po in series. A
+  third 1 uA tail unit, switched by an inverted RDY, speeds VBL until the
+  loop has settled. At code 31 the hot 1.62 V corners need VBL of 1.45 V
+  (ss_125C_1v62) to 1.70 V, which no amplifier on that supply reaches, so
+  VREP sits up to 11.4 mV over VREF there (Design notes, Regulation at
+  code 31).
 * RDY compares a third native device on VREF, which shares the OTA tail,
   with a quarter of a VBP unit. It carries its share only once VREP is
   within a few tens of millivolts of VREF. A switch in series closes once
@@ -53,11 +59,18 @@ Ring and replica
 Bias
 ----
 
-* The DAC units are lvt PMOS (w=0.5 l=8, 100 nA) switched at their sources
-  by PMOS switches, because units of w=1 l=2 had a mismatch sigma of 6.4% and
-  gave steps up to 2.94%. On 30 fixed-seed samples the largest step is
-  2.22 to 2.48% (bias bench, row trim_step_mismatch, schematic bias, clean-clone
-  ``bash .ci/run``).
+* The DAC's units are NMOS and sink the tail current straight from the VBT
+  diode, so no folded copy of the DAC's sum is needed (about 8 uA saved at
+  code 16). The IREF diode and every copy of IREF are built from the DAC's
+  own unit (w=0.5 l=4.3), and each bit unit is two series pairs of that
+  device, which holds the largest step to 2.40% on 30 fixed seeds (bias
+  bench, schematic bias). Each bit switches its units' sources with an NMOS
+  switch driven through two inverters from its TRIM pin.
+* A PMOS capacitor from VDD into the source of each gate line's sink
+  cascode (w=7 l=4 for VBT, w=4 l=4 for VBP) draws the current that supply
+  ripple drives through the line's capacitance to VSS back out of the sink,
+  so the lines' gate-source ripple falls about sixfold. The lines' wire
+  loads sit to VDD, beside which their tracks run.
 * ISW is 24 IREF units and seven units of a CTAT current (the gate-source
   voltage of a weak-inversion lvt NMOS over a res_high_po), a CTAT share of
   about 52%. VREF then falls with temperature, which offsets the ring's node
@@ -126,7 +139,8 @@ gp_fll (rtl/gp_fll.sv) follows the plan's search, with four departures.
   attempts the window is stopped. A stopped window reads as above 512 when a
   lower code has counted edges, because the ring stops at the top of the
   replica's range, and as below 512 otherwise, because the ring does not
-  start at low codes (code 0 at ss_n40C_1v62). A late start of CK, a pause
+  start at low codes (the five-transistor OTA did not run code 0 at
+ss_n40C_1v62, which the symmetric OTA does). A late start of CK, a pause
   across two windows and a ring stopped at high codes therefore no longer
   move the result.
 * A stopped code is never kept. When the search would end on one, it stops
@@ -202,9 +216,12 @@ count (under 3 edges at 4 MHz, 0.5%). One edge later would allow about
 frequency in the corner tables is 2.89 MHz (code 0, ss_125C_1v62).
 
 A stopped window reads as above 512 when a lower code has counted edges,
-because the ring then stops at the top of the replica's range, and as below
-512 otherwise, because the ring does not start at low codes, as at code 0 at
-ss_n40C_1v62 (Model). A window that comes back with a count of 0 is treated
+because a ring that stops above a running code does so at the top of the
+replica's range, and as below 512 otherwise. The replica now runs every
+code from 0 at every corner of the rows, so the macro gives no stopped
+window there. The handling stays for a PH0 that is absent or held (a macro
+not yet enabled or still starting, a broken connection, or a code end
+beyond the corners of the rows). A window that comes back with a count of 0 is treated
 as stopped. A stopped code is never kept in the pair step. If the search
 would still end on one, it goes to FAULT, with LOCKED low and TRIM held,
 until the next reset. A ring that runs at no code therefore ends in FAULT at
@@ -485,4 +502,5 @@ and 31. The plan's linear load gives td = Q / ITAIL alone. A law with two
 terms through codes 8 and 31 missed the transistors by 2.79% at
 ss_n40C_1v62, where VBL at low codes leaves the load's linear region
 (Design notes, Model). The ring runs start at code 8, because at
-ss_n40C_1v62 the ring does not start at code 0.
+ss_n40C_1v62 the ring did not start at code 0 behind the five-transistor
+OTA, and the fit was kept when the symmetric OTA removed that floor.

@@ -34,8 +34,9 @@ STAGE_DEVICES = re.compile(r"^x(tail|inp|inn|dioa|diob|vbla|vblb|hold)1[pn]?\s",
 # supply current is its four tails
 RDY_HIGH_V = 1.5
 
-# Codes of the three ring runs. At ss_n40C_1v62 the replica can't reach VREF
-# at code 0 (VBL at the OTA's floor), so the ring never starts there.
+# Codes of the three ring runs. The lowest is 8 because the five-transistor
+# OTA could not run code 0 at ss_n40C_1v62; the fit was kept when the
+# symmetric OTA removed that floor.
 RING_CODES = (8, 20, 31)
 
 # Stop of the ring runs, late enough for four ring periods at the lower code
