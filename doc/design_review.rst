@@ -358,3 +358,116 @@ in the model's arithmetic, its readers or the flow's constraints.
        a state that the macro reaches with EN high. The limit is written in
        the Design notes.
      - A listed miss pinned by tests/test_fll.py.
+
+Found in the macro as built, and the review of the third revision
+-----------------------------------------------------------------
+
+The macro as built met every locked row. It was then run where the rows do
+not look (30 fixed seeds at every corner, code steps, supply steps and
+ripple), which gave M1 to M5, and the third revision of the plan that
+answers them was reviewed by reading and hand calculation, which gave T1 to
+T5. The figures of the test column are from the extracted core with the
+other cells schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - With mismatch at ss_n40C_1v62 the PH0 to PH1 sigma is 0.99 degree
+       and 4 of 30 fixed seeds put a spacing outside 42.5 to 47.5 degrees
+       (worst 3.35). No locked row sees it.
+     - high
+     - The row was split into ring, converter and latch-and-buffer parts
+       (T1). The converter's mirror is degenerated and its output NOR made
+       stronger, which halves the converter part.
+     - Row spacing_mismatch (largest spacing error on the 30 samples at
+       tt) and ``make mismatch`` at ss_n40C_1v62, ss_125C_1v62 and
+       ff_n40C_1v98 (Design notes, Spacing over mismatch). 30-seed sigma
+       SIGMA_TT at tt and SIGMA_SS at ss_n40C_1v62, against targets of 0.5
+       and 0.55.
+   * - M2
+     - At ss_n40C_1v62 the ring does not run at code 0 (VBL at the OTA's
+       floor), and at ff_n40C_1v98_rc_high the loop sits at that floor with
+       9.3 dB of gain.
+     - medium
+     - A symmetric OTA that drives VBL from about 0.15 V. The top end stays
+       short at the hot, low-supply corners, where the load needs VBL at or
+       above the supply at code 31.
+     - Rows code_step_stray_edges, code_step_rotation, code_step_spacing,
+       code_step_ready and code_step_regulation at every corner, the loop
+       bench's worst margin over codes 0, 16 and 31 (row loop_stability),
+       and the crossed corners (Design notes, Crossed corners). code 0 now
+       runs with VREP within 3.96 mV at every corner run; code 31 leaves
+       11.4 mV at ss_125C_1v62, listed in signoff/pending.
+   * - M3
+     - 50 mV of supply sine at 1.3 MHz moves the PH0 period +-1.2% at tt.
+     - medium
+     - The tail and VBP lines' ripple is cancelled by PMOS capacitors into
+       their sinks, and the converter output's threshold RIPPLE_FIX.
+     - Row supply_ripple at tt (RIPPLE_TT) and ``make ripple`` at
+       ss_n40C_1v62 (Design notes, Supply ripple).
+   * - M4
+     - The macro draws 106.98 uA at tt against 110, and every fix costs
+       current.
+     - medium
+     - A current budget for each block (Design as built, Supply current),
+       and the trim DAC's NMOS units sink straight from the VBT diode,
+       which saves about 8 uA.
+     - Row supply_current: IDD_TT at tt.
+   * - M5
+     - The Design notes said the converter's threshold was set by a small
+       NOR and two inverters, while the cell keeps a single NOR.
+     - low
+     - The notes say what the cell holds and that the trial was not
+       adopted.
+     - Reading of the Design notes entry "Slow CK edge from the output
+       NOR" against cells/gp_d2s.sp.
+   * - T1
+     - The budget started from a split of the ck_spacing bench whose parts
+       did not add up to its own figure.
+     - high
+     - The split bench times every PH edge back through its latch output
+       and clock to its ring crossing, so the three parts add up to the
+       row's spacing exactly.
+     - ``make split`` at tt and ss_n40C_1v62 on 30 seeds (Design notes,
+       Spacing over mismatch), and the split's tests.
+   * - T2
+     - The 100 uA target can't be met by the savings that the plan first
+       named, and the top level's wires add more.
+     - high
+     - The DAC fold was removed (about 8 uA). The VBT diode at a quarter of
+       the tail current was tried and not taken, because it brought the
+       supply ripple back.
+     - Row supply_current (IDD_TT at tt); the top-level idd_ua row comes with
+       the drawn top level.
+   * - T3
+     - The 35 ideal wire-load capacitors in cells/gotphase.sp can't pass
+       LVS on a drawn top cell.
+     - medium
+     - Covered by later work: the loads file and the flat extraction come
+       with the drawn top level, which is not built yet.
+     - None yet. The top level stays schematic with estimated loads.
+   * - T4
+     - SPREAD's walk at a locked code of 28 wraps 31 + 1 to 0, and RESETN
+       steps the code by up to 16.
+     - medium
+     - Covered by later work: the modes of gp_fll are not built yet. The
+       code_step rows show that single-code steps at codes 0, 1, 30 and 31
+       keep the rotation and the spacing.
+     - None yet for the modes; rows code_step_* for the macro's side.
+   * - T5
+     - The new rows would put a clean-clone CI run near 40 minutes on 8
+       cores.
+     - medium
+     - The trim and drift benches search by estimate and bracket in three
+       or four points instead of seven, the study benches left the macro's
+       configuration, and the slow-corner mismatch and ripple sweeps are
+       make targets.
+     - The clean-clone run time and the CPU minutes of each bench (Design
+       notes, Run time).
