@@ -15,6 +15,36 @@ EN ---------->
 
 The datasheet, doc/datasheet.rst, is the user guide: pins, operating conditions, the results at every corner with their runs, the plots, the start-up sequence, the trim range, the frequency-lock search and what is not met.
 
+## Using it
+
+On a fresh clone, two commands do their whole set-up themselves: each makes the Python environment from requirements.txt under build/venv on its first run and draws the core into build/gds.
+
+```
+make sim     # the whole macro at typical: prints the eight spacings and writes doc/phases.png
+make test    # the unit tests, then signoff run on every configuration in signoff/, then the open items
+```
+
+You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module, Magic, netgen, KLayout with its Python module (found through `$PYTHON_EXE`), Icarus Verilog, the stock OpenROAD flow with its Yosys and OpenROAD under `$FLOW_HOME`, and the sign-off command `signoff`, which this project requires as a tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failure is on the list in signoff/pending. `bash .ci/run` installs the Debian packages and calls `make test`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | runs the whole macro at typical, prints the eight spacings and writes doc/phases.png |
+| `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/, and prints the open items |
+| `make mismatch` | runs the phases bench on 30 fixed seeds at ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 and prints the sigma and the worst spacing error against the targets, outside CI (about 30 minutes on 4 cores) |
+| `make split` | splits the spacing of 30 fixed seeds at tt_027C_1v80 and ss_n40C_1v62 into ring, converter and latch-and-buffer parts |
+| `make ripple` | runs the supply ripple bench at ss_n40C_1v62 over ripple frequencies from 0.3 to 3 MHz |
+| `make crossed` | runs the block benches, code_step, phases and trim at the thirteen crossed corners of signoff/crossed/gotphase_crossed.toml into build/crossed, outside CI (over an hour) |
+| `make blocks` | runs the block benches (stage gain, converter levels, replica loop) at every corner |
+| `make studies` | runs the studies that judge no row (converter offset and spacing, clock spacing, well bias) at typical |
+| `make cases` | writes the synthetic waveforms of the measurement tests and the search's synthetic tables again |
+| `make layout` | draws gp_ring, gp_replica_bias and gp_latch_ring into build/gds from layout/core.py |
+| `make picture` | writes doc/gp_ring.png, the drawn ring |
+| `make tables` | runs the model at every corner and writes the frequency-lock search's f(code) tables into rtl/tables |
+| `make datasheet RUN=build/signoff/gotphase/spec RUNNAME="..."` | writes doc/results.rst and the datasheet's plots from a sign-off run folder |
+| `bash flow/run.sh` | takes gp_fll through the kit's stock OpenROAD flow into build/flow and prints its route violations and slacks |
+| `python3 -m gotphase.fll FOLDER` | runs the search bench and the reset test of gp_fll in Icarus |
+| `make loadstudy` | runs the study of the ring's load over temperature, codes and corners (about 15 minutes) |
+
 ## Ports
 
 | Port | Direction | Description |
@@ -62,26 +92,6 @@ Each drawn cell also passes its own configuration (kind analog, zero DRC errors 
 Four planted faults are caught in that run: the shields of O3P and O3N left out (the ring's quadrature row, every corner), the CK90 converter's inputs swapped (the macro leaves its rotation at typical), RSW entered 232 um long instead of 322 um (the model's typical trim code falls to 1) and the search's last step keeping the farther code (its bench fails). The design review's findings and the project's own rows are in doc/design_review.rst, the design as built in doc/design.rst, and the open items with their reasons in signoff/pending: the missed stretch spacing sigma and the crossed-corner case above, neither of which a locked row judges.
 
 ![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of c1d02ab)](doc/phases.png)
-
-## Using it
-
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, Magic, netgen, KLayout with its Python module (found through `$PYTHON_EXE`), Icarus Verilog, the stock OpenROAD flow with its Yosys and OpenROAD under `$FLOW_HOME`, and the sign-off command `signoff`, which this project requires as a tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
-
-| Command | What it does |
-|---|---|
-| `make sim` | runs the whole macro at typical, prints the eight spacings and writes doc/phases.png |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/, and prints the open items |
-| `make blocks` | runs the block benches (stage gain, converter levels, replica loop) at every corner |
-| `make crossed` | runs the block benches, phases and trim at thirteen crossed corners of signoff/crossed/gotphase_crossed.toml into build/crossed, outside CI (about 75 minutes) |
-| `make cases` | writes the synthetic waveforms of the measurement tests and the search's synthetic tables again |
-| `make layout` | draws gp_ring, gp_replica_bias and gp_latch_ring into build/gds from layout/core.py |
-| `make picture` | writes doc/gp_ring.png, the drawn ring |
-| `make tables` | runs the model at every corner and writes the frequency-lock search's f(code) tables into rtl/tables |
-| `make datasheet RUN=build/signoff/gotphase/spec RUNNAME="..."` | writes doc/results.rst and the datasheet's plots from a sign-off run folder |
-| `bash flow/run.sh` | takes gp_fll through the kit's stock OpenROAD flow into build/flow and prints its route violations and slacks |
-| `python3 -m gotphase.fll FOLDER` | runs the search bench and the reset test of gp_fll in Icarus |
-| `make loadstudy` | runs the study of the ring's load over temperature, codes and corners (about 15 minutes) |
-| `make split` | runs the split bench (the phases bench with the ring crossings, clocks and latch outputs probed) on 30 fixed seeds at tt_027C_1v80 and ss_n40C_1v62 into build/split, and prints the sigma of the PH0 to PH1 spacing, of its ring, converter and latch-and-buffer parts and their covariances at each corner (about 40 minutes) |
 
 ## Files
 
