@@ -105,6 +105,34 @@ Converters and latch ring
   inputs and O1 and O3 none. Each 90-degree clock interval still contains one
   loaded and one unloaded stage, so the quadrature holds by symmetry.
 
+Supply current
+--------------
+
+The specification holds the supply current to 110 uA at typical, and the
+plan aims at 100 uA. The budget below is from a copy of the phases bench
+with one supply for each block, averaged over four PH0 cycles at tt and
+code 16 (extracted core, the rest schematic), before and after the trim
+DAC's fold was removed.
+
+=========================================  ===========  ==========
+Block                                      Before (uA)  After (uA)
+=========================================  ===========  ==========
+gp_bias                                    22.04        14.08
+gp_replica_bias                            13.61        13.59
+gp_ring (four tails and their switching)   26.96        26.87
+converters                                 15.81        15.80
+latch ring                                 15.10        15.06
+buffers into 200 fF                        13.45        13.46
+total                                      106.97       98.86
+=========================================  ===========  ==========
+
+In gp_bias the VBT diode carries 6.0 uA, ISW 5.0 uA (its IREF and CTAT
+shares), the VBP and VGI lines 2.0 uA and the CTAT cell 1.1 uA. The DAC's
+sum into its NMOS diode (6.0 uA) and its reference line (2.0 uA) went with
+the fold. Later changes moved the total as the phases bench measures it:
+the converters' degenerated mirror and stronger NOR by -1.4 uA, and the
+symmetric OTA with its start-up unit by +1.0 uA. CURRENT_FINAL
+
 Layout
 ------
 

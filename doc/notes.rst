@@ -811,6 +811,23 @@ Spacing over mismatch (row spacing_mismatch, targets 0.5 and 0.55 degree)
       before the next one rises: 0.579 degree at tt (commit f5f4151).
       Reverted.
 
+   3. The latch ring with a sense pair at w=3 (foot w=6) and pull-ups and
+      clears at w=0.84: the latch delay at ss_n40C_1v62 fell from about 7.5
+      to 3.8 ns and the latch-and-buffer part from 0.418 to 0.331 degree,
+      with a sigma of 0.571 degree on the 28 seeds that gave a clean figure
+      (split bench, 30 seeds at ss, commit 2b56dcf). Sample 16 gave no
+      crossing, and sample 20 ran its ring at 3.395 MHz with a ring part of
+      71 degrees, which was not explained. The macro drew 102.5 uA at tt
+      against about 97 uA. Reverted.
+   4. Each latch keeping its state on two local nodes and driving Q and QB
+      through an inverter each: 9 stray edges and 122 uA at tt, and lost
+      cycles at ss_n40C_1v62 (phases bench, commit 6da4660). The core
+      drawing runs every net as a full-length track, so each local node
+      carried about 172 fF against 66 fF on Q, and the sense node shared
+      its charge with the high local node. With pull-ups at w=1.26 and a
+      sense pair at w=3 it still gave 4 stray edges at ss and drew 131 uA at
+      tt. Local nodes can only help if they are drawn locally. Reverted.
+
    The tt target is met and the ss target is not. At ss_n40C_1v62 the latch
    and buffer parts (0.39 and 0.22 degree) are now larger than the converter
    part, and even an ideal converter would leave about 0.5 degree there.
