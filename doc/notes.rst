@@ -860,6 +860,40 @@ Regulation at code 31 (row code_step_regulation, at most 5 mV)
    would narrow the range, and each moves the frequency law and the
    temperature drift that the CTAT share was tuned against.
 
+Supply ripple (row supply_ripple, at most 0.5%, target 0.3%)
+   The supply_ripple bench runs the macro at tt and code 16 with 50 mV of
+   supply sine at 2.24 MHz, the worst frequency from 0.3 to 3 MHz of the
+   ripple study weighted by the PH0 period's averaging, through 1 Ohm and
+   2 nH. Each attempt is ``signoff sim signoff/gotphase.toml supply_ripple
+   --corner tt_027C_1v80 --samples 0`` on the extracted core:
+
+   1. The cells before the fix: 1.143%, spacings 44.03 to 46.01 degrees
+      (2.387% at ss_n40C_1v62 and 1.3 MHz).
+   2. Cancelling capacitors into the bias lines' sinks and the NMOS DAC
+      (commit 1cef684): 0.756%, spacings 44.28 to 45.69 degrees. 0.773% at
+      a 0.5 ns step. A probed copy of the run split the rest: the converter
+      delay moved by +-0.67 ns, and with the converters' output stage on a
+      quiet supply the same run gave 0.127%. The pair node swings relative
+      to VSS while the output NOR takes its threshold from VDD.
+   3. The converter with a degenerated mirror and a stronger NOR, whose
+      faster CK edge spends less time near the threshold (commit 230f125):
+      0.549%, spacings 44.50 to 45.60 degrees.
+   4. A converter output referred to VSS: an NMOS sense device (w=2 l=1)
+      against one VBP unit, then a skewed inverter and a CK driver (commit
+      f390ba9): 0.275% (0.251% at a 0.5 ns step), spacings 44.72 to 45.24
+      degrees. The sense node rose on the unit's 1 uA for about 7 ns before
+      the inverter switched, so the unit's current and the inverter's
+      threshold turned into timing: the spacing sigma over 30 seeds at tt
+      rose to 0.604 degree against 0.427, and the macro drew 2.8 uA more.
+      Reverted.
+
+   The row stays open at 0.549%. An output stage referred to VSS must fire
+   on its transistor-driven edge rather than on the current-source ramp,
+   for example with the pair's gates swapped so that CK rises as the pair
+   node rises. ``make ripple`` at ss_n40C_1v62 on commit 4088318 gave 0.62
+   to 2.12% from 0.3 to 3 MHz, with the spacing at 42.17 to 47.79 degrees
+   at 3 MHz, outside the spacing limit.
+
 Run time
 --------
 
