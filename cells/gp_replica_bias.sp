@@ -35,8 +35,6 @@ xota2 ota vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 * keeps falling at RDY.
 xota3 ota3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 uA unit
 xotasw ota rdyb ota3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed while RDY is low
-xrdyp rdyb RDY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdyn rdyb RDY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Amplify VFB against VREF into VBL
 * Both pair drains sit on PMOS diodes, and VBL is driven by a PMOS copy of the
@@ -87,7 +85,20 @@ xdhsw det RDY hys VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 xdvbl det vok stk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, closed once VBL has risen
 xdcopy stk ISW ota VSS sky130_fd_pr__nfet_05v0_nvt w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xref, trips at about a fifth of its balanced current
 
-* Buffer RDY, small logic devices
-xrp RDY det VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn RDY det VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Square up det
+* det can fall through mid-supply over hundreds of nanoseconds, and a plain
+* inverter then left RDY between the logic levels long enough for the eight
+* local RDY inverters to release at different times. det settles only as low
+* as the OTA tail allows (about 0.5 V at ss_n40C_1v62), so a strong lvt
+* pull-up lifts the falling trip point clear of it.
+xstp trip det VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, the standard device at ss_n40C_1v62 left the falling trip at 0.54 V
+xstn2 trip det sn VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstn1 sn det VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xstfb sn trip VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, raises the rising trip point
+
+* Drive RDY
+xrdyp rdyb trip VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyn rdyb trip VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrp RDY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight local inverters and the ring clamps
+xrn RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gp_replica_bias
