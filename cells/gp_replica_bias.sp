@@ -97,8 +97,8 @@ xstn1 sn det VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.
 xstfb sn trip VDD VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ feedback, raises the rising trip point
 
 * Drive RDY
-xrdyp rdyb trip VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdyp rdyb trip VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ l=0.18 against hot leakage
 xrdyn rdyb trip VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrp RDY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight local inverters and the ring clamps
+xrp RDY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ eight local inverters and the ring clamps; off while disabled, so l=0.18, where l=0.15 leaked about 1 uA at ff, 125 C and 1.98 V
 xrn RDY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gp_replica_bias
