@@ -203,6 +203,38 @@ Code step bench at a 2 ns step
    2 degrees (42.83 degrees at worst) at a 2 ns step. It steps at 1 ns, and
    the spacings lie from 44.34 to 45.47 degrees there.
 
+RDY Schmitt stage
+   With a plain inverter on det, RDY took about 360 ns from 10% to 50% of
+   VDD at ss_n40C_1v62 and sat near 0.8 to 1.1 V for hundreds of
+   nanoseconds (a copy of the phases bench that saves RDY, CK and Q,
+   extracted core). The eight local RDY inverters then released at
+   different levels: on mismatch samples at ss_n40C_1v62 a converter
+   released CK0 while latch 0 still cleared Q0, the sense device pulled QB0
+   low against the clear, and PH4 dipped for about 56 ns before PH0's first
+   rise (stray edges on 18 of 30 seeds, phases bench). On the code_step bench
+   RDY reached only 0.60 VDD in the first good cycle there. det now drives a
+   Schmitt inverter, and two inverters follow it to drive RDY, which rises
+   from 10% to 90% of VDD in 1.6 to 3.0 ns on the code_step bench (its step
+   is 1 ns) and stays at 0.996 VDD or more after start-up at the four
+   locked corners. None of six mismatch samples at ss_n40C_1v62 showed a
+   stray edge (phases bench, commit 3ffad9a).
+
+Schmitt trip point against the det low level
+   det settles only as low as the OTA tail allows: 0.50 V at ss_n40C_1v62,
+   0.46 V at ss_125C_1v62 and 0.42 V at ff_n40C_1v98. A standard-Vt
+   Schmitt trigger tripped below 0.54 V at ss_n40C_1v62, so RDY never rose.
+   An lvt pull-up (w=2) sets the falling trip point at 0.87, 1.03 and
+   1.18 V at those corners. A diode under the NMOS stack did not help,
+   because the pull-up was the limit, and it left the Schmitt's low output
+   floating at 0.2 to 0.35 V.
+
+RDY driver leakage while disabled
+   The RDY driver's PMOS at w=4 l=0.15 raised the disabled current at ff,
+   125 C and 1.98 V to 1.55 uA (row disabled_current_hot, limit 1 uA). At
+   l=0.18 (w=4.8) it is 0.952 uA (enable_low, commit e51ea62), against
+   0.53 uA before the Schmitt stage. The rest of the rise is probably the
+   Schmitt's lvt pull-up, which is off but leaks while det is held high.
+
 Bias
 ~~~~
 
