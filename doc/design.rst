@@ -122,27 +122,31 @@ Supply current
 The specification holds the supply current to 110 uA at typical, and the
 plan aims at 100 uA. The budget below is from a copy of the phases bench
 with one supply for each block, averaged over four PH0 cycles at tt and
-code 16 (extracted core, the rest schematic), before and after the trim
-DAC's fold was removed.
+code 16 (extracted core, the rest schematic): before any change of the
+third revision, after the trim DAC's fold was removed, and as built (the
+netlist of the phases run at tt of commit 3c94a98).
 
-=========================================  ===========  ==========
-Block                                      Before (uA)  After (uA)
-=========================================  ===========  ==========
-gp_bias                                    22.04        14.08
-gp_replica_bias                            13.61        13.59
-gp_ring (four tails and their switching)   26.96        26.87
-converters                                 15.81        15.80
-latch ring                                 15.10        15.06
-buffers into 200 fF                        13.45        13.46
-total                                      106.97       98.86
-=========================================  ===========  ==========
+=========================================  ======  ========  ========
+Block (uA)                                 Before  No fold   As built
+=========================================  ======  ========  ========
+gp_bias                                    22.04   14.08     14.07
+gp_replica_bias                            13.61   13.59     14.73
+gp_ring (four tails and their switching)   26.96   26.87     26.87
+converters                                 15.81   15.80     16.19
+latch ring                                 15.10   15.06     13.10
+buffers into 200 fF                        13.45   13.46     13.50
+total                                      106.97  98.86     98.46
+=========================================  ======  ========  ========
 
 In gp_bias the VBT diode carries 6.0 uA, ISW 5.0 uA (its IREF and CTAT
 shares), the VBP and VGI lines 2.0 uA and the CTAT cell 1.1 uA. The DAC's
 sum into its NMOS diode (6.0 uA) and its reference line (2.0 uA) went with
-the fold. Later changes moved the total as the phases bench measures it:
-the converters' degenerated mirror and stronger NOR by -1.4 uA, and the
-symmetric OTA with its start-up unit by +1.0 uA. CURRENT_FINAL
+the fold. The symmetric OTA with its start-up unit and the RDY stage add
+1.1 uA to the replica. The converters' stronger output draws 0.4 uA more
+itself and saves 2.0 uA of crowbar current in the latch ring, because the
+clocks now swing in 4.7 ns. That leaves 11.5 uA of the specification's
+110 uA, and 1.5 uA under the plan's 100 uA, before the top level's wires
+are drawn (each 10 fF on the switching nets costs about 1.7 uA).
 
 Layout
 ------
