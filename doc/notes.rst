@@ -860,13 +860,34 @@ Spacing over mismatch (row spacing_mismatch, targets 0.5 and 0.55 degree)
       sense pair at w=3 it still gave 4 stray edges at ss and drew 131 uA at
       tt. Local nodes can only help if they are drawn locally. Reverted.
 
-   The tt target is met and the ss target is not. At ss_n40C_1v62 the latch
+   5. The whole design as merged (the converter of attempt 1 with the NMOS
+      DAC, the ripple cancellation, the symmetric OTA and the RDY Schmitt
+      stage, commit 3c94a98): 0.674 degree at tt, largest error 1.90 degrees,
+      no sample outside (the clean-clone CI run's 30 samples), and 0.866
+      degree at ss_n40C_1v62 on the 29 samples that gave a figure, with
+      sample 7 holding PH4 to PH5 at 42.49 to 42.69 degrees, so that the
+      measurement found too few good cycles (``make mismatch``, its first
+      corner). The samples draw their mismatch in netlist order, and the
+      merged cells hold more devices ahead of the converters, so the same
+      seeds no longer give the same devices. That alone should move a
+      30-sample sigma by about 13%, not by half, and the cause was not found
+      in this revision.
+
+   The tt target was met on the converter's own branch and is missed on the
+   merged design, and the ss target is missed. At ss_n40C_1v62 the latch
    and buffer parts (0.39 and 0.22 degree) are now larger than the converter
    part, and even an ideal converter would leave about 0.5 degree there.
    Per seed they do not follow the first cut's values, so they depend on the
    clock edges as well as on the latch ring's own devices: the latch's Q
    rises through a minimum PMOS that charges about 81 fF of drawn track. The
    stretch row (0.4 degree at tt) is not reached.
+
+   ``make mismatch`` was run once at the end on commit 3c94a98. It finished
+   ss_n40C_1v62 (0.866 degree on 29 samples, largest error 2.43 degrees on
+   those, sample 7 without a figure as above, no stray edge on any sample)
+   and was stopped before ss_125C_1v62 and ff_n40C_1v98 to leave the
+   machine to the clean-clone CI run, so those two corners have no figure
+   from this revision.
 
 Regulation at code 31 (row code_step_regulation, at most 5 mV)
    Every code from 0 to 31 must keep VREP within 5 mV of VREF at every
