@@ -57,39 +57,34 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv m
 
 ## Results
 
-The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. The "extracted core" column is from a clean-clone run of commit c1d02ab (`bash .ci/run` with an empty HOME, 8 cores, 26 min 0 s, SIGNOFF PASS on all four configurations; a run of 3b4ff22 took 20 min 22 s and gave the same analog figures) with the specification's four corners: tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98. A range spans the corners. The "schematic" column is from `signoff sim signoff/gotphase.toml BENCH --corner NAME` on the same cells before the core was drawn, when each ring output carried 20 fF of planned track and a w=4 l=2 MOS capacitor and RSW was 275 um. On the drawn core that capacitor is left out, because each ring net carries about 101 fF of shielded track, RSW is 322 um to centre the trim, the ring pair wells sit on their own bias (VW) instead of VDD, and the CTAT share of ISW is about 52%. The macro benches run at ngspice's own reltol of 1e-3 with a 1 ns step, which moves the spacings by up to 0.2 degree against reltol 1e-4 (Design notes, Run time). The datasheet (doc/datasheet.rst) gives every row at every corner.
+The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. Every figure below is from the extracted core in a clean-clone run of commit 3c94a98 (`bash .ci/run` with an empty HOME, 8 cores, sharing the machine with a `make mismatch` run), at the specification's four corners tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 unless a row names fewer. A range spans the corners. The macro benches run at ngspice's reltol of 1e-3 with a 1 ns step (Design notes, Run time). The datasheet (doc/datasheet.rst) gives every row at every corner, and the Design notes give the attempts behind each open row.
 
-| Row | Limit | Extracted core | Schematic | Status |
-|---|---|---|---|---|
-| Output frequency at the best trim code | 4.00 MHz +-1.5% | 3.981 to 4.028 MHz (codes 15, 22, 22, 10) | 3.978 to 4.007 MHz (codes 15, 21, 22, 9) | met |
-| Each adjacent spacing, code 16 | 45 +-2.5 deg | 44.815 to 45.178 deg | 44.996 to 45.006 deg | met |
-| Spacing mismatch sigma, code 16 | at most 0.8 deg | 0.658 deg (tt, 30 samples) | not run | met |
-| Spacing mismatch sigma, stretch | at most 0.4 deg | 0.658 deg | not run | unmet (stretch) |
-| Start-up from EN to eight ordered phases | at most 4 us | 1.09 to 1.58 us | 0.72 to 1.12 us | met |
-| Frequency change over 1.62 to 1.98 V at a fixed code | at most 4% | 1.40% (tt), 1.35% (ss), 1.52% (ff) | 2.55 to 2.92% | met |
-| Frequency change over -40 to 125 C at the code chosen at 27 C | at most 6% | 1.62% (tt), 2.43% (ss), 1.87% (ff) | 1.56%, 1.53%, 0.34% | met |
-| Supply current, typical, code 16 | at most 110 uA | 107.0 uA | 84.4 uA (first-cut converters) | met |
-| Eight outputs in rotation order | 1 | 1 | 1 | met |
-| Replica loop phase margin | at least 60 deg | 66.7 to 82.9 deg | 83.1 to 93.3 deg | met |
-| Replica loop settled after enable | at most 2 us | 0.82 to 1.22 us | 0.51 to 1.12 us | met |
-| Model frequency against the transistors (model) | at most 2% | 0.06 to 0.30% | | met |
-| Period jitter from .noise, stretch (model) | at most 100 ps | 49.4 to 68.7 ps | | met (stretch) |
-| Frequency-lock search, failed checks in its bench | 0 | 0 | | met |
-| Frequency-lock search, unknown outputs after reset | 0 | 0 | | met |
-| Frequency-lock search, violations after routing | 0 | 0 | | met |
-| Frequency-lock search, worst slack, slow and fast, 5% derate | at least 0 ns | 0.158 and 0.118 ns (hold) | | met |
-
-The best code lies within codes 3 to 28 at every corner (row trim_window), and the model's best code at typical is 15 (row model_code_typical). With the drawn core the untrimmed output frequency at code 16 is 4.08 MHz at typical. The trim code reaches 44/60 to 75/60 of the code-16 tail current, and the largest step between adjacent codes is 2.28%, or 2.48% on 30 fixed-seed mismatch samples (row trim_step_mismatch, schematic bias). With EN low the macro draws at most 0.07 uA (0.51 uA with fast transistors at 125 C and 1.98 V, row disabled_current_hot), the IREF pin sits at 14 mV or less, PH0 to PH3 sit at VSS and PH4 to PH7 at VDD, and no PH edge comes before the first valid cycle (row no_stray_edges, 0 at every corner). Thirteen crossed corners (slow and cold at the high supply, fast and hot, passives against transistors, sf and fs) are run outside CI by `make crossed`; the Design notes record them, with one case still open there (the replica loop at its floor with fast transistors and high resistors at -40 C).
-
-Each drawn cell also passes its own configuration (kind analog, zero DRC errors in KLayout and Magic, LVS match with netgen) with one row on the extracted block, in the same run:
-
-| Configuration | Row | Limit | Extracted |
+| Row | Limit | Extracted core | Status |
 |---|---|---|---|
-| signoff/gp_ring.toml | quadrature error between O0 and O2, code 16 | at most 1.0 deg | 0.015 to 0.016 deg |
-| signoff/gp_latch_ring.toml | spacing error from ideal quadrature clocks | at most 1.0 deg | 0.027 deg at worst |
-| signoff/gp_replica_bias.toml | RDY after enable | at most 2.0 us | 0.53 to 0.81 us |
+| Output frequency at the best trim code | 4.00 MHz +-1.5% | 3.967 to 4.019 MHz (codes 15, 20, 25, 8) | met |
+| Each adjacent spacing, code 16 | 45 +-2.5 deg | largest error 0.10 to 0.49 deg | met |
+| Spacing mismatch sigma, code 16 | at most 0.8 deg | 0.674 deg (tt, 30 samples) | met |
+| Largest spacing error on each of the 30 samples (spacing_mismatch) | at most 2.5 deg | 1.90 deg | met |
+| Spacing mismatch sigma, stretch | at most 0.4 deg | 0.674 deg | unmet (stretch) |
+| Start-up from EN to eight ordered phases | at most 4 us | 1.26 to 1.75 us | met |
+| Frequency change over 1.62 to 1.98 V at a fixed code | at most 4% | 2.05% (tt), 1.94% (ss), 2.04% (ff) | met |
+| Frequency change over -40 to 125 C at the code chosen at 27 C | at most 6% | 4.16% (tt), 4.65% (ss), 2.78% (ff) | met |
+| Supply current, typical, code 16 | at most 110 uA | 98.4 uA (11.6 uA of the limit left) | met |
+| Eight outputs in rotation order | 1 | 1 | met |
+| Replica loop phase margin, worst of codes 0, 16 and 31 | at least 60 deg | 62.7 to 75.8 deg | met |
+| Replica loop settled after enable | at most 2 us | 1.04 to 1.58 us | met |
+| Code 0 to 1 and back, code 31 to 30 and back (code_step): stray edges, rotation, spacing in every cycle, RDY after start-up | 0, 1, 42.5 to 47.5 deg, at least 0.7 VDD | 0, 1, 44.26 to 45.59 deg, 0.997 VDD | met |
+| VREP - VREF at codes 0 and 31 (code_step_regulation) | at most 5 mV | -2.96 to 1.87 mV, and 10.05 mV at ss_125C_1v62, code 31 | unmet, pending |
+| PH0 period under 50 mV of supply sine at 2.24 MHz (supply_ripple, tt) | at most 0.5% | 0.575%, spacings 44.46 to 45.51 deg | unmet, pending |
+| Model frequency against the transistors (model) | at most 2% | 0.02 to 0.38% | met |
+| Period jitter from .noise, stretch (model) | at most 100 ps | 42.5 to 62.1 ps | met (stretch) |
+| Frequency-lock search: failed checks, unknown outputs after reset, violations after routing | 0 | 0 | met |
 
-Four planted faults are caught in that run: the shields of O3P and O3N left out (the ring's quadrature row, every corner), the CK90 converter's inputs swapped (the macro leaves its rotation at typical), RSW entered 232 um long instead of 322 um (the model's typical trim code falls to 1) and the search's last step keeping the farther code (its bench fails). The design review's findings and the project's own rows are in doc/design_review.rst, the design as built in doc/design.rst, and the open items with their reasons in signoff/pending: the missed stretch spacing sigma and the crossed-corner case above, neither of which a locked row judges.
+The best code lies within codes 3 to 28 at every corner (row trim_window). The trim DAC's largest step between adjacent codes is 2.27% (schematic bias). With EN low the macro draws at most 0.09 uA, and 0.95 uA with fast transistors at 125 C and 1.98 V (row disabled_current_hot, limit 1 uA). The three drawn cells pass their own configurations (zero DRC errors in KLayout and Magic, LVS match with netgen): the ring's quadrature error is 0.014 to 0.019 deg, the latch ring's spacing error 0.027 deg at worst and RDY comes 0.71 to 1.00 us after enable. The planted faults (the shields of O3P and O3N left out, the CK90 converter's inputs swapped, RSW 232 um long, the search's last step keeping the farther code) are run in the same configurations.
+
+Over mismatch the spacing sigma is 0.674 deg at tt and 0.866 deg at ss_n40C_1v62 (29 of 30 samples, `make mismatch`), against the plan's targets of 0.5 and 0.55 deg. The converter change that gave 0.427 deg at tt on its own branch did not carry into the merged design, and the cause is open. The supply current leaves 11.6 uA of the specification's 110 uA before the top level's wires are drawn.
+
+What stays open is listed in signoff/pending with its reason: the code_step regulation at code 31 at the hot, low-supply corners, the supply ripple row and its target, the spacing targets over mismatch, the crossed corners' code ends, the unfinished `make mismatch` corners, and the parts not built yet (the modes of gp_fll, the drawn top level).
 
 ![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of c1d02ab)](doc/phases.png)
 
