@@ -389,8 +389,9 @@ other cells schematic.
      - Row spacing_mismatch (largest spacing error on the 30 samples at
        tt) and ``make mismatch`` at ss_n40C_1v62, ss_125C_1v62 and
        ff_n40C_1v98 (Design notes, Spacing over mismatch). 30-seed sigma
-       SIGMA_TT at tt and SIGMA_SS at ss_n40C_1v62, against targets of 0.5
-       and 0.55.
+       0.674 degree at tt (clean-clone run of 3c94a98) and 0.866 at
+       ss_n40C_1v62 (29 of 30 samples), against targets of 0.5 and 0.55,
+       which stay open in signoff/pending.
    * - M2
      - At ss_n40C_1v62 the ring does not run at code 0 (VBL at the OTA's
        floor), and at ff_n40C_1v98_rc_high the loop sits at that floor with
@@ -409,8 +410,9 @@ other cells schematic.
      - 50 mV of supply sine at 1.3 MHz moves the PH0 period +-1.2% at tt.
      - medium
      - The tail and VBP lines' ripple is cancelled by PMOS capacitors into
-       their sinks, and the converter output's threshold RIPPLE_FIX.
-     - Row supply_ripple at tt (RIPPLE_TT) and ``make ripple`` at
+       their sinks. The converter output still takes its threshold from
+       VDD, and an output referred to VSS traded the ripple for mismatch.
+     - Row supply_ripple at tt (0.575%, open in signoff/pending) and ``make ripple`` at
        ss_n40C_1v62 (Design notes, Supply ripple).
    * - M4
      - The macro draws 106.98 uA at tt against 110, and every fix costs
@@ -419,7 +421,7 @@ other cells schematic.
      - A current budget for each block (Design as built, Supply current),
        and the trim DAC's NMOS units sink straight from the VBT diode,
        which saves about 8 uA.
-     - Row supply_current: IDD_TT at tt.
+     - Row supply_current: 98.4 uA at tt.
    * - M5
      - The Design notes said the converter's threshold was set by a small
        NOR and two inverters, while the cell keeps a single NOR.
@@ -444,7 +446,7 @@ other cells schematic.
      - The DAC fold was removed (about 8 uA). The VBT diode at a quarter of
        the tail current was tried and not taken, because it brought the
        supply ripple back.
-     - Row supply_current (IDD_TT at tt); the top-level idd_ua row comes with
+     - Row supply_current (98.4 uA at tt); the top-level idd_ua row comes with
        the drawn top level.
    * - T3
      - The 35 ideal wire-load capacitors in cells/gotphase.sp can't pass
