@@ -405,7 +405,8 @@ other cells schematic.
        bench's worst margin over codes 0, 16 and 31 (row loop_stability),
        and the crossed corners (Design notes, Crossed corners). code 0 now
        runs with VREP within 3.96 mV at every corner run; code 31 leaves
-       11.4 mV at ss_125C_1v62, listed in signoff/pending.
+       10.05 mV at ss_125C_1v62 (clean-clone run of 3c94a98), listed in
+       signoff/pending.
    * - M3
      - 50 mV of supply sine at 1.3 MHz moves the PH0 period +-1.2% at tt.
      - medium
