@@ -184,6 +184,14 @@ def drift_plot(run, target):
         for log in ("supply", "temp_n40", "temp_125"):
             for label, code, frequency in read_points(folder / f"{log}.log"):
                 found.setdefault(label, (code, frequency))
+
+        # Take the reference from the search's own point at the best code
+        best = re.search(r"(?m)^best (\S+)\s*$", (folder / "supply.log").read_text())
+        if best:
+            code = int(round(float(best[1])))
+            searched = [frequency for label, point, frequency in read_points(folder / "supply.log") if label == "search" and point == code]
+            if searched:
+                found.setdefault("reference", (code, searched[-1]))
         missing = [label for label in ("reference", "temp_n40", "temp_125") if label not in found]
         if missing:
             raise PlotError(f"{folder}: no point {missing[0]}")

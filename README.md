@@ -86,7 +86,7 @@ Over mismatch the spacing sigma is 0.674 deg at tt and 0.866 deg at ss_n40C_1v62
 
 What stays open is listed in signoff/pending with its reason: the code_step regulation at code 31 at the hot, low-supply corners, the supply ripple row and its target, the spacing targets over mismatch, the crossed corners' code ends, the unfinished `make mismatch` corners, and the parts not built yet (the modes of gp_fll, the drawn top level).
 
-![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of c1d02ab)](doc/phases.png)
+![Two cycles of the eight phases at typical, code 16 (extracted core, clean-clone run of 3c94a98)](doc/phases.png)
 
 ## Files
 
