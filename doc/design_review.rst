@@ -472,5 +472,6 @@ other cells schematic.
        or four points instead of seven, the study benches left the macro's
        configuration, and the slow-corner mismatch and ripple sweeps are
        make targets.
-     - The clean-clone run time and the CPU minutes of each bench (Design
-       notes, Run time).
+     - The clean-clone run time (Design notes, Run time): 243 CPU minutes
+       for the run of 3c94a98, still over the 200 CPU-minute aim, listed in
+       signoff/pending.

@@ -1003,6 +1003,24 @@ Trim and drift run time
    run fell from 51.7 to 26.7 CPU minutes with the 1.9 to 2.7 us window,
    of which the later window gives back about a tenth.
 
+Clean-clone run of 3c94a98
+   ``bash .ci/run`` on a clean clone of commit 3c94a98 with an empty HOME,
+   8 cores, ended with exit status 0: SIGNOFF OPEN on gotphase.toml (37 of
+   39 rows met, the two missed rows supply_ripple and code_step_regulation
+   on the pending list, its three planted faults caught) and SIGNOFF PASS
+   on gp_ring (with its fault), gp_latch_ring and gp_replica_bias. It took
+   46 min 7 s of real time and 243 CPU minutes (14591 s user), over the
+   aims of 30 minutes and 200 CPU minutes. A ``make mismatch`` run on three
+   more cores shared the machine for most of it, so the real time is not
+   representative, but the CPU time is: the new rows cost about 23 CPU
+   minutes for code_step (four runs of two macros, 5.7 CPU minutes each
+   when run alone), 4 for supply_ripple and about 15 for the loop bench's
+   three codes, while the later point window gave back part of the trim
+   and drift saving. The macro's spec check took 2520 s and its faults
+   191 s. The CPU time of each bench was not separated in this run,
+   because the shared machine made the run times of single benches
+   meaningless.
+
 Earlier clean-clone runs
    ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores: 42 min 8 s
    and 285 CPU minutes with the first cut at reltol 1e-4, 41 min 40 s and

@@ -57,7 +57,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv m
 
 ## Results
 
-The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. Every figure below is from the extracted core in a clean-clone run of commit 3c94a98 (`bash .ci/run` with an empty HOME, 8 cores, sharing the machine with a `make mismatch` run), at the specification's four corners tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 unless a row names fewer. A range spans the corners. The macro benches run at ngspice's reltol of 1e-3 with a 1 ns step (Design notes, Run time). The datasheet (doc/datasheet.rst) gives every row at every corner, and the Design notes give the attempts behind each open row.
+The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py and simulated as extracted by Magic (capacitance only). gp_bias, the converters and the buffers stay schematic with estimated wire loads. Every figure below is from the extracted core in a clean-clone run of commit 3c94a98 (`bash .ci/run` with an empty HOME, 8 cores, exit status 0, SIGNOFF OPEN on the macro with its two missed rows listed and SIGNOFF PASS on the three drawn cells, 243 CPU minutes and 46 min of real time while a `make mismatch` run shared the machine), at the specification's four corners tt_027C_1v80, ss_n40C_1v62, ss_125C_1v62 and ff_n40C_1v98 unless a row names fewer. A range spans the corners. The macro benches run at ngspice's reltol of 1e-3 with a 1 ns step (Design notes, Run time). The datasheet (doc/datasheet.rst) gives every row at every corner, and the Design notes give the attempts behind each open row.
 
 | Row | Limit | Extracted core | Status |
 |---|---|---|---|
