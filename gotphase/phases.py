@@ -187,13 +187,10 @@ def cycle_report(time, phases, edges, vdd, cycle):
     return ordered and swing, spacing, period, missing
 
 
-def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
-    """Every figure of the phases bench, from one waveform table."""
+def phase_edges(table):
+    """Supply, enable time, and each phase's trace with its edges after enable."""
     time = table["time"]
-    if time[-1] < stop * (1 - 1e-6):
-        raise MeasurementError(f"the waveforms end at {time[-1] * 1e6:.4g} us, before the stop time {stop * 1e6:.4g} us")
-    vdd_trace = table["vdd"]
-    vdd = float(np.median(vdd_trace))
+    vdd = float(np.median(table["vdd"]))
     level = vdd / 2
 
     # Find the enable edge
@@ -211,6 +208,15 @@ def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
     edges = phases[0][1]
     if len(edges) < MEASURED_CYCLES + 1:
         raise MeasurementError(f"PH0 rises {len(edges)} times after enable, fewer than the {MEASURED_CYCLES + 1} that four cycles need")
+    return vdd, enabled_at, phases, edges
+
+
+def measure(table, stop, spacing_tolerance=SPACING_TOLERANCE_DEG):
+    """Every figure of the phases bench, from one waveform table."""
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasurementError(f"the waveforms end at {time[-1] * 1e6:.4g} us, before the stop time {stop * 1e6:.4g} us")
+    vdd, enabled_at, phases, edges = phase_edges(table)
 
     # Judge every whole PH0 cycle
     cycles = [cycle_report(time, phases, edges, vdd, cycle) for cycle in range(len(edges) - 1)]

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gotphase.phases import (MEASURED_CYCLES, NOMINAL_DEG, PHASES, SPACING_TOLERANCE_DEG, MeasurementError, cycle_report,
-                             falling_crossings, phase_column, read_table, rising_crossings)
+from gotphase.phases import (MEASURED_CYCLES, phase_edges, NOMINAL_DEG, PHASES, SPACING_TOLERANCE_DEG, MeasurementError, cycle_report,
+                             read_table, rising_crossings)
 
 PARTS = ("ring", "converter", "latch_buffer")
 
@@ -92,23 +92,7 @@ def split_cycle(table, phases, edges, vdd, cycle, enabled_at):
 
 def measure(table):
     """Spacing of PH0 to PH1 and of the worst pair, each split into its parts, over the last PH0 cycles."""
-    time = table["time"]
-    vdd = float(np.median(table["vdd"]))
-    level = vdd / 2
-    enable = rising_crossings(time, table["en"], level)
-    if len(enable) == 0:
-        raise MeasurementError("EN never rises through VDD/2")
-    enabled_at = enable[0]
-
-    phases = []
-    for index in range(PHASES):
-        trace = phase_column(table, index)
-        rises = rising_crossings(time, trace, level)
-        falls = falling_crossings(time, trace, level)
-        phases.append((trace, rises[rises > enabled_at], falls[falls > enabled_at]))
-    edges = phases[0][1]
-    if len(edges) < MEASURED_CYCLES + 1:
-        raise MeasurementError(f"PH0 rises {len(edges)} times after enable, fewer than the {MEASURED_CYCLES + 1} that four cycles need")
+    vdd, enabled_at, phases, edges = phase_edges(table)
 
     # Average each spacing and part over the measured cycles
     cycles = [split_cycle(table, phases, edges, vdd, cycle, enabled_at)
