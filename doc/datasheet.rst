@@ -50,7 +50,8 @@ Pins
        EN is low.
    * - EN
      - input
-     - Enable, active high, CMOS levels. Low turns every current off.
+     - Enable, active high, CMOS levels. Low turns every current off. Hold
+       EN low until VDD is within 1.62 to 1.98 V.
    * - TRIM4 to TRIM0
      - input
      - Static binary trim code, CMOS levels. Code 16 is the untrimmed code.
@@ -77,6 +78,8 @@ Operating conditions
      - 200 fF
    * - Trim code
      - 0 to 31, held static while the macro runs
+   * - EN at power-up
+     - low until VDD is within 1.62 to 1.98 V
 
 Every figure in the results is taken at the corners below. The slow
 corners take the kit's high resistors and capacitors, and the fast corner
@@ -136,7 +139,9 @@ Ring oscillator instead of the LC oscillator
    The pair wells sit on a bias that does not follow VDD, because with the
    wells on VDD the pair capacitance fell as the supply rose. The rows
    ``supply_drift`` and ``temp_drift`` in the results show the frequency at
-   a fixed code over the supply and over temperature.
+   a fixed code over the supply and over temperature. The drift bench takes
+   -40, 27 and 125 C, and the frequency peaks between them, so the change
+   over the whole range is larger than the temp_drift figure.
 
 DC coupling through four converters instead of the AC-coupled bias
    At a few megahertz the coupling capacitors of the divider's clock inputs
@@ -167,15 +172,21 @@ While EN is low the macro sits in a defined state. When you raise EN, the
 bias comes up first. gp_bias copies IREF into the ring's tail currents, and
 IREF plus a CTAT current, which starts with a weak kick, into the swing
 current. Slew assists bring up the bias lines. The replica loop then drives VBL until the replica's
-output reaches VREF, and RDY rises once it is there.
+output reaches VREF, and RDY rises once it is there. The macro starts only
+from a rising edge of EN, because the CTAT cell's kick and the RDY detector
+are set while EN is low. With EN high while VDD ramps, the CTAT cell stays
+off and the outputs run far above 4 MHz at every code, so this use fails.
 
 Until RDY, clamps hold O0P and O2P at VSS, so the ring cannot run at low
 gain, and the converters hold every CK low. Each latch pulls its Q low, so
 the latch ring holds Q = 0000, the rotation state before CK0 rises. PH0 to
 PH3 sit at VSS and PH4 to PH7 at VDD. When RDY rises, the clamps release,
-the ring starts and the converters pass the clocks on. The first output edge
-is PH0 rising, and every later edge belongs to the rotation, so the first
-output cycle is already a valid one.
+the ring starts and the converters pass the clocks on. Started from the
+disabled state, the first output edge is PH0 rising and every later edge
+belongs to the rotation. The first output cycle is short and its spacings
+miss the limit, so use the outputs from the time that the startup row
+gives. After a short low pulse on EN, a few edges can come out of order
+until RDY rises.
 
 The ``bias_startup`` row gives the time from EN to a settled replica loop,
 and the ``startup`` row the time from EN to eight phases in rotation order
@@ -337,8 +348,8 @@ model in the results.
 The period comes from the stage delay. Three ring runs at the tail currents
 of codes 8, 20 and 31 fit td = t0 + Q/ITAIL + R/ITAIL\ :sup:`2`, and the bias
 bench gives ITAIL at every code, so the model gives f(code) = 1/(16 td) at
-all 32 codes. Code 0 is not among the runs because the ring does not start
-there at ss_n40C_1v62. The spacing comes from the converters' delays and
+all 32 codes. Code 0 is not among the runs, so the curve below code 8 is an
+extrapolation. The spacing comes from the converters' delays and
 the ring's duty cycle.
 
 The period jitter is an estimate from .noise, because ngspice has no

@@ -364,10 +364,10 @@ Found in the macro as built, and the review of the third revision
 
 The macro as built met every locked row. It was then run where the rows do
 not look (30 fixed seeds at every corner, code steps, supply steps and
-ripple), which gave M1 to M5, and the third revision of the plan that
-answers them was reviewed by reading and hand calculation, which gave T1 to
-T5. The figures of the test column are from the extracted core with the
-other cells schematic.
+ripple), which gave M1 to M5, and a supply ramp with EN high gave M6. The
+third revision of the plan that answers M1 to M5 was reviewed by reading
+and hand calculation, which gave T1 to T5. The figures of the test column
+are from the extracted core with the other cells schematic.
 
 .. list-table::
    :header-rows: 1
@@ -475,3 +475,9 @@ other cells schematic.
      - The clean-clone run time (Design notes, Run time): 243 CPU minutes
        for the run of 3c94a98, still over the 200 CPU-minute aim, listed in
        signoff/pending.
+   * - M6
+     - EN high while VDD ramps leaves the CTAT cell off, and every code runs
+       far above 4 MHz.
+     - high
+     - Datasheet and README: hold EN low until VDD is within 1.62 to 1.98 V.
+     - None; no bench ramps the supply.

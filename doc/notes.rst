@@ -309,6 +309,15 @@ VBT diode at a quarter of the tail current
    at 0.020 (tt) and 0.040 (ss_n40C_1v62) at 1.3 MHz, no better than before
    the cancellation. It was not taken.
 
+Power-up with EN high
+   With EN high while VDD ramps, the CTAT cell never conducts, VREF carries
+   only its IREF share and the outputs run far above 4 MHz at every code.
+   The CTAT cell's kick and the RDY detector are set only while EN is low
+   (D is cleared through the ENB switch), and with EN already high D charges
+   with the supply. The macro starts from a rising edge of EN, and the
+   datasheet's pins and operating conditions require EN low until VDD is
+   within 1.62 to 1.98 V. No bench ramps the supply.
+
 Converters
 ~~~~~~~~~~
 
@@ -500,6 +509,11 @@ Drift bench at one temperature
    temperature point repeated the reference and temp_change_pct read 0. Each
    temperature now runs in its own session with the header's ``.temp``
    changed, and a point equal to the reference fails.
+
+Drift bench between its temperatures
+   The drift bench takes -40, 27 and 125 C, and the frequency peaks between
+   them, so the temp_drift figure is smaller than the change over the whole
+   range. The bench is unchanged, and the datasheet says so beside the row.
 
 Rotation check too loose
    The planted fault (CK90's converter with its inputs swapped) bunched PH0

@@ -4,7 +4,7 @@ gotphase is an eight-phase 4 MHz clock macro on SKY130 for multiphase buck contr
 
 The divider follows the eight-phase divide-by-2 of Leung, "Design and Integration of a Single-chip 1-V CMOS IEEE 802.11a Transceiver" (Section 4.4.3.3). Each latch senses and stores on NMOS, pulls up on PMOS and stacks nothing but the clock device. Two things changed on the way to 1.8 V and a few megahertz:
 
-- The LC oscillator that clocked the divider became a ring of symmetric-load delay cells with a replica bias, because an inductor for 8 MHz has no place on a clock macro. SKY130's standard PMOS threshold of up to 1.15 V leaves no room for a PMOS-loaded cell, so the cells take their input on lvt PMOS pairs and their load on native NMOS stacks, and the swing of about 0.76 V is referred to VSS. The native load is linear over the swing, so the replica's one point sets the delay, and the frequency holds within 2.5% from -40 to 125 C. The pair wells sit on a bias that does not follow VDD, so the frequency moves about 1.5% over the supply range.
+- The LC oscillator that clocked the divider became a ring of symmetric-load delay cells with a replica bias, because an inductor for 8 MHz has no place on a clock macro. SKY130's standard PMOS threshold of up to 1.15 V leaves no room for a PMOS-loaded cell, so the cells take their input on lvt PMOS pairs and their load on native NMOS stacks, and the swing of about 0.76 V is referred to VSS. The native load is linear over the swing, so the replica's one point sets the delay, and row temp_drift under Results gives the frequency change over temperature. The pair wells sit on a bias that does not follow VDD, and row supply_drift gives the change over the supply range.
 - The AC-coupled bias of the divider's clock inputs became DC coupling through four converters (an lvt PMOS pair with an NMOS mirror load, then an inverter). At a few megahertz the coupling capacitors would be large, and CMOS clocks make the latches robust at every corner.
 
 ```
@@ -51,7 +51,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv m
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IREF | input | reference current, 10 uA nominal, shunted to VSS while EN is low |
-| EN | input | enable, active high, CMOS levels |
+| EN | input | enable, active high, CMOS levels. Hold EN low until VDD is within 1.62 to 1.98 V. |
 | TRIM4..TRIM0 | input | static binary trim code, CMOS levels, code 16 untrimmed |
 | PH0..PH7 | output | 4 MHz, PHk lags PH0 by k x 45 degrees, rated for 200 fF each |
 
@@ -67,8 +67,8 @@ The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py
 | Largest spacing error on each of the 30 samples (spacing_mismatch) | at most 2.5 deg | 1.90 deg | met |
 | Spacing mismatch sigma, stretch | at most 0.4 deg | 0.674 deg | unmet (stretch) |
 | Start-up from EN to eight ordered phases | at most 4 us | 1.26 to 1.75 us | met |
-| Frequency change over 1.62 to 1.98 V at a fixed code | at most 4% | 2.05% (tt), 1.94% (ss), 2.04% (ff) | met |
-| Frequency change over -40 to 125 C at the code chosen at 27 C | at most 6% | 4.16% (tt), 4.65% (ss), 2.78% (ff) | met |
+| Frequency change over 1.62 to 1.98 V at a fixed code (supply_drift) | at most 4% | 2.05% (tt), 1.94% (ss), 2.04% (ff) | met |
+| Frequency change between -40, 27 and 125 C at the code chosen at 27 C (temp_drift) | at most 6% | 4.16% (tt), 4.65% (ss), 2.78% (ff) | met |
 | Supply current, typical, code 16 | at most 110 uA | 98.4 uA (11.6 uA of the limit left) | met |
 | Eight outputs in rotation order | 1 | 1 | met |
 | Replica loop phase margin, worst of codes 0, 16 and 31 | at least 60 deg | 62.7 to 75.8 deg | met |
