@@ -511,9 +511,9 @@ Drift bench at one temperature
    changed, and a point equal to the reference fails.
 
 Drift bench between its temperatures
-   The drift bench takes -40, 27 and 125 C, and the frequency peaks between
-   them, so the temp_drift figure is smaller than the change over the whole
-   range. The bench is unchanged, and the datasheet says so beside the row.
+   The frequency peaks between the bench's three temperatures, which the
+   temp_drift row does not see. The bench is unchanged; the datasheet's
+   paragraph that names the drift rows says so.
 
 Rotation check too loose
    The planted fault (CK90's converter with its inputs swapped) bunched PH0
