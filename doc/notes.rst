@@ -1035,6 +1035,19 @@ Clean-clone run of 3c94a98
    because the shared machine made the run times of single benches
    meaningless.
 
+Clean-clone runs of a10d694 and e963805
+   ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores, with no
+   other run on the machine, ended with exit status 0 on both commits, which
+   change only documents after 51e865d: 170 unit tests passed, SIGNOFF OPEN
+   on gotphase.toml (37 of 39 rows met, the missed rows supply_ripple at
+   0.575% and code_step_regulation at 10.054 mV on the pending list, its
+   three planted faults caught) and SIGNOFF PASS on gp_ring (with its
+   fault), gp_latch_ring and gp_replica_bias. The run of a10d694 took 39 min
+   27 s of real time and 248 CPU minutes (14743 s user, 124 s system), still
+   over the aims of 30 minutes and 200 CPU minutes; the run of e963805 was
+   not timed. ``make sim`` on the clean clone of a10d694 gave 4.0734 MHz,
+   spacings 44.92 to 45.10 degrees and 98.377 uA at tt.
+
 Earlier clean-clone runs
    ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores: 42 min 8 s
    and 285 CPU minutes with the first cut at reltol 1e-4, 41 min 40 s and
