@@ -158,8 +158,13 @@ and in one orientation, with a dummy unit at each end. Every net runs as a
 full-length met3 track over the rows. Ring, clock and latch outputs and every
 per-stage net lie between VSS tracks, so the extracted loads are equal (about
 101 fF on each ring net). The replica's OTA pair is placed ABBA with dummies,
-and its half-cell is drawn with the ring's rows. You rebuild the GDS with
-``make layout``. The GDS is never committed.
+and its half-cell is drawn with the ring's rows. Each row's tap strip and
+devices lie in their nsdm or psdm implant, which reaches 0.15 um past the
+ends of the tap strip. tests/test_layout.py draws the three cells and counts
+the diffusion and tap edges that their implant encloses by less than 0.125 um
+(rules nsd.5a and psd.5a, which the cells' DRC runs do not report), and must
+find the planted fault tests/faults/short_tap_implant.patch. You rebuild the
+GDS with ``make layout``. The GDS is never committed.
 
 .. image:: gp_ring.png
    :alt: The drawn gp_ring

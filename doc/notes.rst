@@ -451,6 +451,13 @@ Via and contact enclosures
    sides (via2.5), and a gate contact 0.215 um from p diffusion failed
    licon.9 with psdm.5a. Both are drawn with the margins now.
 
+Implant short of the tap ends
+   Each row's nsdm and psdm ended 0.1 um past the ends of its tap strip,
+   under the 0.125 um of nsd.5a and psd.5a, at 40 to 184 places in each
+   drawn cell, and the cells' DRC runs did not report it. The implants now
+   reach 0.15 um past the tap ends; the extracted netlists are unchanged, and
+   tests/test_layout.py counts the places in each cell.
+
 Resistor length in LVS
    LVS compares resistor lengths within 1%, and every extra head adds to
    the length, so each resistor is cut into few segments, each shortened by

@@ -32,6 +32,8 @@ TRACK_PITCH = 0.64
 SHIELD_PITCH = 0.94     # a shielded track keeps 0.6 from its shields, which halves its side capacitance
 TAP_HEIGHT = 0.41
 TAP_GAP = 0.45
+TAP_INSET = 0.10        # a tap strip ends this far inside its unit
+IMPLANT = 0.15          # nsdm or psdm past the end of a tap strip, over the kit's 0.125 (nsd.5a, psd.5a)
 ROW_GAP = 0.35
 WELL_MARGIN = 0.25
 WELL_GAP = 1.5          # extra space where a row changes well, n-wells of two nets 1.27 apart
@@ -380,17 +382,18 @@ class Unit:
             ydev = ytap + TAP_HEIGHT + TAP_GAP
             top = ydev + max(part.height() for part in row.parts)
             middle = ytap + TAP_HEIGHT + TAP_GAP / 2
-            canvas.box("tap", x0 + 0.1, ytap, x1 - 0.1, ytap + TAP_HEIGHT)
-            for x in spread(x0 + 0.1 + 0.12, x1 - 0.1 - 0.12, 0.17, 0.34):
+            canvas.box("tap", x0 + TAP_INSET, ytap, x1 - TAP_INSET, ytap + TAP_HEIGHT)
+            for x in spread(x0 + TAP_INSET + 0.12, x1 - TAP_INSET - 0.12, 0.17, 0.34):
                 canvas.square("licon", x, ytap + TAP_HEIGHT / 2, 0.17)
-            canvas.box("li", x0 + 0.1, ytap + TAP_HEIGHT / 2 - 0.085, x1 - 0.1, ytap + TAP_HEIGHT / 2 + 0.085)
+            canvas.box("li", x0 + TAP_INSET, ytap + TAP_HEIGHT / 2 - 0.085, x1 - TAP_INSET, ytap + TAP_HEIGHT / 2 + 0.085)
             for x in spread(x0 + 0.15, x1 - 0.15, 0.17, 0.36):
                 canvas.square("mcon", x, ytap + TAP_HEIGHT / 2, 0.17)
-            canvas.box("met1", x0 + 0.1, ytap + TAP_HEIGHT / 2 - 0.16, x1 - 0.1, ytap + TAP_HEIGHT / 2 + 0.16)
+            canvas.box("met1", x0 + TAP_INSET, ytap + TAP_HEIGHT / 2 - 0.16, x1 - TAP_INSET, ytap + TAP_HEIGHT / 2 + 0.16)
             risers.append((bulk, tap_columns[bulk], ytap + TAP_HEIGHT / 2))
             tap_implant, device_implant = ("nsdm", "psdm") if pmos else ("psdm", "nsdm")
-            canvas.box(tap_implant, x0, ytap - 0.125, x1, middle)
-            canvas.box(device_implant, x0, middle, x1, ydev + max(part.diffusion() for part in row.parts) + 0.13)
+            left, right = x0 + TAP_INSET - IMPLANT, x1 - TAP_INSET + IMPLANT
+            canvas.box(tap_implant, left, ytap - IMPLANT, right, middle)
+            canvas.box(device_implant, left, middle, right, ydev + max(part.diffusion() for part in row.parts) + 0.13)
             if pmos:
                 wells.append((bulk, ytap - WELL_MARGIN, top + WELL_MARGIN))
             if any(thick(part.device) for part in row.parts):
