@@ -454,9 +454,11 @@ Via and contact enclosures
 Implant short of the tap ends
    Each row's nsdm and psdm ended 0.1 um past the ends of its tap strip,
    under the 0.125 um of nsd.5a and psd.5a, at 40 to 184 places in each
-   drawn cell, and the cells' DRC runs did not report it. The implants now
-   reach 0.15 um past the tap ends; the extracted netlists are unchanged, and
-   tests/test_layout.py counts the places in each cell.
+   drawn cell (tests/implant_enclosure.py on the GDS that layout/core.py of
+   8b8c5c2 draws), and the cells' DRC runs did not report it. The implants
+   now reach 0.15 um past the tap ends, and tests/test_layout.py counts no
+   place in any cell. Magic extracts the same netlists of the three cells as
+   from 8b8c5c2 (``signoff run ... --only pex``, compared byte for byte).
 
 Resistor length in LVS
    LVS compares resistor lengths within 1%, and every extra head adds to

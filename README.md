@@ -80,7 +80,7 @@ The core (gp_ring, gp_replica_bias and gp_latch_ring) is drawn by layout/core.py
 | Period jitter from .noise, stretch (model) | at most 100 ps | 42.5 to 62.1 ps | met (stretch) |
 | Frequency-lock search: failed checks, unknown outputs after reset, violations after routing | 0 | 0 | met |
 
-The best code lies within codes 3 to 28 at every corner (row trim_window). The trim DAC's largest step between adjacent codes is 2.27% (schematic bias). With EN low the macro draws at most 0.09 uA, and 0.95 uA with fast transistors at 125 C and 1.98 V (row disabled_current_hot, limit 1 uA). The three drawn cells pass their own configurations (zero DRC errors in KLayout and Magic, LVS match with netgen): the ring's quadrature error is 0.014 to 0.019 deg, the latch ring's spacing error 0.027 deg at worst and RDY comes 0.71 to 1.00 us after enable. The planted faults (the shields of O3P and O3N left out, the CK90 converter's inputs swapped, RSW 232 um long, the search's last step keeping the farther code) are run in the same configurations. tests/test_layout.py finds every diffusion and tap of the three cells enclosed by its nsdm or psdm implant by at least 0.125 um (rules nsd.5a and psd.5a, which those DRC runs do not report), and finds the places in the planted fault that ends the implants 0.1 um past the tap strips.
+The best code lies within codes 3 to 28 at every corner (row trim_window). The trim DAC's largest step between adjacent codes is 2.27% (schematic bias). With EN low the macro draws at most 0.09 uA, and 0.95 uA with fast transistors at 125 C and 1.98 V (row disabled_current_hot, limit 1 uA). The three drawn cells pass their own configurations (zero DRC errors in KLayout and Magic, LVS match with netgen): the ring's quadrature error is 0.014 to 0.019 deg, the latch ring's spacing error 0.027 deg at worst and RDY comes 0.71 to 1.00 us after enable. The planted faults (the shields of O3P and O3N left out, the CK90 converter's inputs swapped, RSW 232 um long, the search's last step keeping the farther code) are run in the same configurations. On the drawn layout, tests/test_layout.py finds every diffusion and tap of the three cells enclosed by its nsdm or psdm implant by at least 0.125 um (rules nsd.5a and psd.5a, which those DRC runs do not report; unit tests of the clean-clone run of 1883204), and finds the places in the planted fault that ends the implants 0.1 um past the tap strips.
 
 Over mismatch the spacing sigma is 0.674 deg at tt and 0.866 deg at ss_n40C_1v62 (29 of 30 samples, `make mismatch`), against the plan's targets of 0.5 and 0.55 deg. The converter change that gave 0.427 deg at tt on its own branch did not carry into the merged design, and the cause is open. The supply current leaves 11.6 uA of the specification's 110 uA before the top level's wires are drawn.
 
