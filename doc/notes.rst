@@ -1057,6 +1057,22 @@ Clean-clone runs of a10d694 and e963805
    not timed. ``make sim`` on the clean clone of a10d694 gave 4.0734 MHz,
    spacings 44.92 to 45.10 degrees and 98.377 uA at tt.
 
+Clean-clone runs of 1883204
+   ``bash .ci/run`` on two clean clones of 1883204 with an empty HOME, 8
+   cores, with no other run on the machine, ended with exit status 0: 172
+   unit tests passed, SIGNOFF OPEN on gotphase.toml (37 of 39 rows met, the
+   missed rows supply_ripple at 0.575% and code_step_regulation at 10.054
+   mV on the pending list, its three planted faults caught) and SIGNOFF
+   PASS on gp_ring (with its fault), gp_latch_ring and gp_replica_bias. The
+   first clone had no locked files beside it, so its lock check was not
+   applicable; the second compared them and passed. The runs took 14 min
+   11 s and 15 min 9 s of real time and 88 and 92 CPU minutes (5271 s and
+   5502 s user), within the aims of 30 minutes and 200 CPU minutes, where
+   the run of a10d694, with the same benches and the same figures, took 248
+   CPU minutes. The cause of the difference is not known. ``make sim`` on a
+   clean clone of 1883204 gave 4.0734 MHz, spacings 44.92 to 45.102 degrees
+   and 98.377 uA at tt, and wrote doc/phases.png unchanged.
+
 Earlier clean-clone runs
    ``bash .ci/run`` on a clean clone with an empty HOME, 8 cores: 42 min 8 s
    and 285 CPU minutes with the first cut at reltol 1e-4, 41 min 40 s and
